@@ -1,0 +1,41 @@
+cadet sense amplifier offset staircase
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@STDCELLS@"
+.include "@MEASURES@"
+
+.param tfirst=7n tperiod=2.5n tsample=0.95n
+
+vdd vdd 0 {vdd}
+vddp vddp 0 {vdd}
+
+* sense enable, one firing a step
+* two firings ahead of the first measured one bring the amplifier to its repeating state
+vsae sae_in 0 pulse(0 {vdd} {tfirst-2*tperiod} 20p 20p 1n {tperiod})
+xsae sae sae_in vdd 0 sg13g2_buf_2
+
+* bitline staircase, replaced before every transient
+* the source resistors draw no mismatch because they belong to the bench, and kickback through an unequal pair moves the offset
+vbl bl_drive 0 pwl(0 {vdd-0.025} 1n {vdd-0.025})
+vblb blb_drive 0 pwl(0 {vdd-0.025} 1n {vdd-0.025})
+xrbl bl_drive bl 0 rppd w=0.5u l=2u mm_ok=0
+xrblb blb_drive blb 0 rppd w=0.5u l=2u mm_ok=0
+xcbl bl 0 cparasitic c=20f
+xcblb blb 0 cparasitic c=20f
+
+* trim code
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xsa sae bl blb trim3 trim2 trim1 trim0 out outb vddp 0 cadet_sense_amp
+
+* output latch 20 um away
+xwire out 0 cparasitic c=4f
+xwireb outb 0 cparasitic c=4f
+xlatch q out qb vdd 0 sg13g2_nand2_1
+xlatchb qb outb q vdd 0 sg13g2_nand2_1
+
+.save v(out) v(outb)
+.end
