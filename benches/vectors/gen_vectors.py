@@ -206,6 +206,27 @@ def nested(function, names):
     return text
 
 
+def entry_write():
+    """A write in the cycle that requests power-down, then a short power-down, wake and read.
+
+    Word 5 is written with 0x3C at the edge that samples PD high, after 0xC3
+    was written there and read back. The word must read 0x3C after wake.
+    """
+    schedule = Schedule(34)
+    schedule.hold(2, rst_n=1)
+    schedule.hold(5, pd=0)
+    schedule.access(7, 5, 0xC3)
+    schedule.access(8, 5)
+    entry = 9
+    schedule.access(entry, 5, 0x3C)
+    schedule.hold(entry, pd=1)
+    wake_edge = entry + 12
+    schedule.hold(wake_edge, pd=0)
+    read = wake_edge + 2
+    schedule.access(read, 5)
+    return schedule, [(8, 0xC3), (read, 0x3C)], read + 1
+
+
 def wake():
     """Reset with PD high, three cycles off, wake, then read a word of 0xFF.
 
@@ -240,6 +261,13 @@ def main():
               f".param t_window_start={edge_ns(reads[0][0]):.1f}n", f".param t_window_end={edge_ns(end):.1f}n"]
     (MEAS / "access_schedule.inc").write_text("\n".join(window) + "\n")
     (MEAS / "access_times.inc").write_text(access_measures(reads))
+    (MEAS / "access_bits.inc").write_text(bit_measures("read_bits_correct", [(edge, expected) for edge, _, expected in reads]))
+
+    schedule, checks, end = entry_write()
+    write_vectors("entry_write", schedule)
+    window = [f"* {NOTE}", f".param t_stop={edge_ns(end + 1) + 3.0:.1f}n"]
+    (MEAS / "entry_write_schedule.inc").write_text("\n".join(window) + "\n")
+    (MEAS / "entry_write_bits.inc").write_text(bit_measures("entry_bits_correct", checks))
 
     schedule, wake_edge, first = wake()
     write_vectors("wake", schedule)
