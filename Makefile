@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/cadet_sequencer.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists rtl vectors test check macro blocks clean
+.PHONY: all netlists rtl vectors test check macro trim-sweep wake-crossings blocks clean
 
 all: netlists rtl
 
@@ -42,6 +42,13 @@ check: test
 # the main job: the macro bench at the typical corner
 macro: all
 	signoff sim signoff/cadet.toml macro --corner tt
+
+# runs owed by the design review that CI does not make
+trim-sweep: all
+	signoff sim signoff/cadet.toml trim_sweep --corner tt --samples 3
+
+wake-crossings: all
+	signoff sim signoff/cadet.toml wake --corner sf,fs
 
 # block benches, one corner, while designing
 BLOCK ?= column

@@ -4,6 +4,9 @@ cadet sense amplifier offset staircase
 .include "@STDCELLS@"
 .include "@MEASURES@"
 
+* decisions near balance need a tighter tolerance than the timing benches, or one step can read reversed
+.option reltol=1e-4
+
 .param tfirst=7n tperiod=2.5n tsample=0.95n
 
 vdd vdd 0 {vdd}

@@ -15,11 +15,62 @@ Slow write when hot
 Hold leakage of long devices
    In this kit a long NMOS leaks more when off than a short one (about 1.1 nA at 0.13 um against about 11 nA at 0.6 to 1 um, ff, 105 C, W = 0.15 um), so the long access device sets the hold current of the cell. The cell's hold current at ff is 9.9 nA, about 0.63 uA for the array.
 
+Sense amplifier
+---------------
+
+Latch offset dominated
+   With the input gates near VDD the input pair runs at a high overdrive and gives little gain ahead of the latch, so the latch devices' mismatch reached the input almost one to one (15 and 9 mV rms at 0.13 um). The latch NMOS were made 3/0.4 um and the PMOS 1.5/0.4 um. The raw offset is still about 10 mV rms, against about 5 mV planned, so the trim step was raised to about 3.6 mV a code to cover it.
+
+Both outputs high at ff
+   A 14 um tail collapsed both integration nodes within 60 ps at ff, 105 C, both latch nodes fell to about 0.6 V and OUT and OUTB rose together. The tail was cut to 6 um and the output inverters were made NMOS-heavy, so their trip point sits below the losing side's dip.
+
+No fixed load
+   The planned fixed MIM load was left out. The trim banks and the devices already put 26 to 28 fF on each integration node, and the fixed load cost energy and step.
+
+Offset bench
+------------
+
+Source resistor mismatch
+   The rppd source resistors of the offset bench drew their own mismatch and moved the offset by about 1.4 mV through kickback. They are placed with mm_ok=0, because they stand for the bench and not for the macro.
+
+Memory between firings at ss
+   At ss the integration nodes did not reset fully within a 1 ns gap, so each decision depended on the one before and the code search oscillated. The staircase steps are 2.5 ns apart, the first two firings are not measured, and the integration node reset devices are 0.8 um.
+
+Measures in a second transient
+   A ``.meas param=`` measure fails in the second transient of one session, and ``v(out,outb)`` is not a vector there, so the command measures each output apart and subtracts in Python. ngspice's ``reset`` reads ``.temp`` again, so the temperature is set with ``option temp`` after it.
+
+Control
+-------
+
+Hold race from gated clocks
+   The capture flip-flops were first clocked through kit clock gates (sg13g2_lgcp_1), which added 0.12 ns of clock delay at tt. The address flip-flops then raced inputs that change 0.2 to 0.3 ns after CLK, and a read of word 3 selected word 2. Every flip-flop is now on one sg13g2_buf_8 clock.
+
+Read ended late
+   Ending a read only through the reset of the access flip-flop put the wordline fall 0.55 ns after SAE at tt. WLEN is now gated by the reset term ahead of the flip-flop, so the wordline falls about 0.45 ns after SAE at tt.
+
+Operating point of a second decoder
+   A second decoder on a ramped rail in the control bench made the operating point fail at ss, whether its rail was at 0 V or powered. That case was moved to a run of its own.
+
+Power
+-----
+
+Control and sense amplifiers over budget
+   The first whole access bench drew 203 uW at tt against the 100 uW row. The thirteen kit flip-flops take about 31 fJ each per clock, about 40 uW at 100 MHz before any access, and the control with its decoder took about 123 uW in accesses. The sense amplifiers take about 170 fJ a firing at the worst code, about 68 uW for eight of them at 50 MHz of reads, against 40 uW planned. Kit flip-flops cannot meet the plan's 18 uW for clock, flip-flops, pulse and SAE chain, so the control needs its own flip-flops on a lighter clock, and the sense amplifier needs smaller integration nodes. The row stays open with its figure.
+
+Sense amplifier energy, first attempt
+   A variant with one weighted trim unit per bit (three per node instead of seven), a 2.9/0.27 um input pair, 5.2/0.27 um latch NMOS and smaller output inverters took 117 fJ a firing at the worst code at tt, against 169 fJ, and decided in 326 ps at ss with 75 mV. Its offset after trim at ff reached -9.2 mV on sample 2, and two of twenty tt samples stopped the offset command, so it was not taken into the macro. In this StrongARM the integration nodes fall to about 0.15 V before the latch nodes separate, so the latch NMOS mismatch counts about 1.6 times at the input, and energy times offset variance stays roughly constant for a given trim. The sense amplifier's share of the power row needs a change of topology or of the trim's reach, not of sizes.
+
 Benches and measures
 --------------------
 
 Long nested measures
    A single .meas param line that nested max() or min() over 64 measures made ngspice report an undefined parameter. The worst case is now taken per read first (eight terms), then over the reads.
+
+Sparse solver fill-in at ss, -40 C
+   At ss and -40 C a whole-macro iteration took about 270 ms against 18 ms at tt, and the macro, access and wake benches ran past their time-outs. Almost all of it was the factor step of ngspice's default sparse solver, whose pivoting fills the matrix when the off devices' conductances are that small. With KLU (option klu) the same 5 ns took 10 s instead of 218 s, and the solver is now KLU for every bench.
+
+Offset decisions near balance
+   At ngspice's default reltol of 1e-3 one step of the 0.4 mV fine staircase could read reversed near balance, and four of a hundred offset runs stopped (not monotonic, no crossing, or timestep too small at ff and sf). The offset deck sets reltol=1e-4 for its own transients.
 
 Differential find
    ``.meas find v(a,b)`` on hierarchical nodes fails with "no such vector". The split is now measured as two finds and their difference.
