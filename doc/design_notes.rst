@@ -60,6 +60,18 @@ Control and sense amplifiers over budget
 Sense amplifier energy, first attempt
    A variant with one weighted trim unit per bit (three per node instead of seven), a 2.9/0.27 um input pair, 5.2/0.27 um latch NMOS and smaller output inverters took 117 fJ a firing at the worst code at tt, against 169 fJ, and decided in 326 ps at ss with 75 mV. Its offset after trim at ff reached -9.2 mV on sample 2, and two of twenty tt samples stopped the offset command, so it was not taken into the macro. In this StrongARM the integration nodes fall to about 0.15 V before the latch nodes separate, so the latch NMOS mismatch counts about 1.6 times at the input, and energy times offset variance stays roughly constant for a given trim. The sense amplifier's share of the power row needs a change of topology or of the trim's reach, not of sizes.
 
+Control power, first attempt
+   The control was rebuilt from the project's own transistors: thirteen static transmission-gate master-slave flip-flops with minimum clocked devices, a reset only on the access flip-flop, two small clock inverter pairs in place of the kit's buf_8, a replica wordline scaled to a quarter, and long-channel inverters in the delay chains. In the control block bench at tt the control and decoder took 52 uW in accesses (123 uW before) and 6 uW idle (43 uW before), and CLK to wordline at ss fell from 1.10 to 1.06 ns. The decoder alone takes 11.5 uW, and the loads that the control drives about 15 uW, so the decoder's tree and address inverters are the next place to look.
+
+Ratioed master keeper
+   In the first own flip-flop an always-on ratioed keeper in the master latch was fed through a two-PMOS NOR that could not overpower it. The enable sat at 0.75 V, no wordline fired and about 130 uW flowed. The master keeper is now clocked, and only the slave keeper is ratioed against the flip-flop's own forward inverter.
+
+Write flip-flop behind the pulse
+   Once the access path was faster, the write flip-flop's falling output at ss came after the wordline enable, WEN pulsed to 1.1 V in a read after a write, and SAE came late. The write and address flip-flops have wider slave pass gates and stronger output stages, so their outputs lead the access flip-flop's.
+
+Write pulse shorter than the cell's write at ff
+   The first control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there. The macro bench read back 92 of 192 bits at ff and the access bench read mostly zeros. Two more long-channel stages in the write-end chain make the write wordline 1.09 ns wide at tt and 0.92 ns at ff.
+
 Benches and measures
 --------------------
 
