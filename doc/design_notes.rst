@@ -70,7 +70,7 @@ Write flip-flop behind the pulse
    Once the access path was faster, the write flip-flop's falling output at ss came after the wordline enable, WEN pulsed to 1.1 V in a read after a write, and SAE came late. The write and address flip-flops have wider slave pass gates and stronger output stages, so their outputs lead the access flip-flop's.
 
 Write pulse shorter than the cell's write at ff
-   The first control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there. The macro bench read back 92 of 192 bits at ff and the access bench read mostly zeros. Two more long-channel stages in the write-end chain make the write wordline 1.09 ns wide at tt and 0.92 ns at ff.
+   The first control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there. The macro bench read back 92 of 192 bits at ff and the access bench read mostly zeros. The write-end chain's two delay stages are now 0.15/0.8 um, which makes the write wordline 1.08 ns wide at tt and 0.92 ns at ff in the control block bench. Two more stages in that chain, tried first, gave the same widths but left the whole macro without an operating point at tt.
 
 Benches and measures
 --------------------
@@ -83,6 +83,9 @@ Sparse solver fill-in at ss, -40 C
 
 Offset decisions near balance
    At ngspice's default reltol of 1e-3 one step of the 0.4 mV fine staircase could read reversed near balance, and four of a hundred offset runs stopped (not monotonic, no crossing, or timestep too small at ff and sf). The offset deck sets reltol=1e-4 for its own transients.
+
+Operating point of the whole macro
+   With the control built from own flip-flops the whole macro's operating point failed at sf (dynamic and true gmin stepping, then the transient fallback), with singular-matrix warnings on floating internal nodes of off stacks and of PSP's noise node. Nodesets on the flip-flops and the pulse loop did not cure it. A shunt of 1 Tohm from every node to ground (option rshunt=1e12) did, at every corner. The shunts draw about 1 pA a node, a few nA in all, against the 3 uA of the power-down row.
 
 Differential find
    ``.meas find v(a,b)`` on hierarchical nodes fails with "no such vector". The split is now measured as two finds and their difference.

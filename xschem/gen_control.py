@@ -5,7 +5,7 @@ import sys
 import os
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic_writer import Sch
-P = dict(sae_l='0.25u', done_l=['0.3u', '0.3u'], wdly_l=['0.13u', '0.5u', '0.5u', '0.5u', '0.5u'], keep_l='1u', rep_wire='0.6f',
+P = dict(sae_l='0.25u', done_l=['0.3u', '0.3u'], wdly_l=['0.13u', '0.8u', '0.8u'], keep_l='1u', rep_wire='0.6f',
          aq_p='2.4u', aq_n='1.2u')
 for a in sys.argv[1:]:
     k, v = a.split('=')
