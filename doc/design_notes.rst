@@ -85,7 +85,7 @@ Offset decisions near balance
    At ngspice's default reltol of 1e-3 one step of the 0.4 mV fine staircase could read reversed near balance, and four of a hundred offset runs stopped (not monotonic, no crossing, or timestep too small at ff and sf). The offset deck sets reltol=1e-4 for its own transients.
 
 Operating point of the whole macro
-   With the control built from own flip-flops the whole macro's operating point failed at sf (dynamic and true gmin stepping, then the transient fallback), with singular-matrix warnings on floating internal nodes of off stacks and of PSP's noise node. Nodesets on the flip-flops and the pulse loop did not cure it. A shunt of 1 Tohm from every node to ground (option rshunt=1e12) did, at every corner. The shunts draw about 1 pA a node, a few nA in all, against the 3 uA of the power-down row.
+   With the control built from own flip-flops the whole macro's operating point failed at sf and then at ss (dynamic and true gmin stepping, then the transient fallback), with singular-matrix warnings on the trim units' middle nets, on internal nodes of off stacks and on PSP's internal nodes. Nodesets on the flip-flops and the pulse loop did not cure it, and a shunt of 1 Tohm from every node to ground (option rshunt=1e12) cured one corner and not the next. The benches now start with uic: every node but the supplies and the preset cells starts at 0 V, and the macro powers up within the first clock cycle, before any access. The shunts stay in, at about 1 pA a node, a few nA in all against the 3 uA of the power-down row.
 
 Differential find
    ``.meas find v(a,b)`` on hierarchical nodes fails with "no such vector". The split is now measured as two finds and their difference.
