@@ -26,6 +26,5 @@ vhold pre_hold active_low 0
 + v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.xcol1.bl) v(xmacro.xcol1.blb) v(xmacro.xcol2.bl) v(xmacro.xcol2.blb)
 + v(xmacro.xcol3.bl) v(xmacro.xcol3.blb) v(xmacro.xcol4.bl) v(xmacro.xcol4.blb) v(xmacro.xcol5.bl) v(xmacro.xcol5.blb)
 + v(xmacro.xcol6.bl) v(xmacro.xcol6.blb) v(xmacro.xcol7.bl) v(xmacro.xcol7.blb)
-* the macro powers up from 0 V in the first clock cycle: its operating point has no reliable solution at every corner
-.tran 0.2n {t_stop} uic
+.tran 0.2n {t_stop}
 .end

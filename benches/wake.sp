@@ -17,6 +17,5 @@ apins_source [en_v we_v a0_v a1_v a2_v d0_v d1_v d2_v d3_v d4_v d5_v d6_v d7_v] 
 .ic v(xmacro.xcol4.xcell0.q)={vdd} v(xmacro.xcol4.xcell0.qb)=0 v(xmacro.xcol5.xcell0.q)={vdd} v(xmacro.xcol5.xcell0.qb)=0 v(xmacro.xcol6.xcell0.q)={vdd} v(xmacro.xcol6.xcell0.qb)=0 v(xmacro.xcol7.xcell0.q)={vdd} v(xmacro.xcol7.xcell0.qb)=0
 
 .save v(clk) v(pd) i(vmacro) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.vddp)
-* the macro powers up from 0 V in the first clock cycle: its operating point has no reliable solution at every corner
-.tran 0.2n {t_stop} uic
+.tran 0.2n {t_stop}
 .end
