@@ -55,22 +55,25 @@ Power
 -----
 
 Control and sense amplifiers over budget
-   The first whole access bench drew 203 uW at tt against the 100 uW row. The thirteen kit flip-flops take about 31 fJ each per clock, about 40 uW at 100 MHz before any access, and the control with its decoder took about 123 uW in accesses. The sense amplifiers take about 170 fJ a firing at the worst code, about 68 uW for eight of them at 50 MHz of reads, against 40 uW planned. Kit flip-flops cannot meet the plan's 18 uW for clock, flip-flops, pulse and SAE chain, so the control needs its own flip-flops on a lighter clock, and the sense amplifier needs smaller integration nodes. The row stays open with its figure.
+   The whole access bench draws 199.6 uW at tt against the 100 uW row (203 uW in its first run). The thirteen kit flip-flops take about 31 fJ each per clock, about 40 uW at 100 MHz before any access, and the control with its decoder took about 123 uW in accesses. The sense amplifiers take about 170 fJ a firing at the worst code, about 68 uW for eight of them at 50 MHz of reads, against 40 uW planned. Kit flip-flops cannot meet the plan's 18 uW for clock, flip-flops, pulse and SAE chain, so the control needs its own flip-flops on a lighter clock, and the sense amplifier needs smaller integration nodes. The row stays open with its figure.
 
 Sense amplifier energy, first attempt
    A variant with one weighted trim unit per bit (three per node instead of seven), a 2.9/0.27 um input pair, 5.2/0.27 um latch NMOS and smaller output inverters took 117 fJ a firing at the worst code at tt, against 169 fJ, and decided in 326 ps at ss with 75 mV. Its offset after trim at ff reached -9.2 mV on sample 2, and two of twenty tt samples stopped the offset command, so it was not taken into the macro. In this StrongARM the integration nodes fall to about 0.15 V before the latch nodes separate, so the latch NMOS mismatch counts about 1.6 times at the input, and energy times offset variance stays roughly constant for a given trim. The sense amplifier's share of the power row needs a change of topology or of the trim's reach, not of sizes.
 
 Control power, first attempt
-   The control was rebuilt from the project's own transistors: thirteen static transmission-gate master-slave flip-flops with minimum clocked devices, a reset only on the access flip-flop, two small clock inverter pairs in place of the kit's buf_8, a replica wordline scaled to a quarter, and long-channel inverters in the delay chains. In the control block bench at tt the control and decoder took 52 uW in accesses (123 uW before) and 6 uW idle (43 uW before), and CLK to wordline at ss fell from 1.10 to 1.06 ns. The decoder alone takes 11.5 uW, and the loads that the control drives about 15 uW, so the decoder's tree and address inverters are the next place to look.
+   A control built from the project's own transistors was tried: thirteen static transmission-gate master-slave flip-flops with minimum clocked devices, a reset only on the access flip-flop, two small clock inverter pairs in place of the kit's buf_8, a replica wordline scaled to a quarter, and long-channel inverters in the delay chains. In the control block bench at tt the control and decoder took 52 uW in accesses (123 uW with kit flip-flops) and 6 uW idle (43 uW), and the whole access bench took 129.5 uW at tt against 199.6 uW. It was not taken into the macro, for three reasons met in the whole-macro runs. The macro's operating point failed at sf and ss, and no nodeset, node shunt or source stepping cured it at every corner. Started from 0 V instead (uic), the macro ran, but the co-simulated sequencer then never left its reset-less state in the wake bench, so the header stayed on and the power-down current read 6.9 uA at ff. And at ss, -40 C the access bench read 36 of 64 bits and the macro bench 108 of 192, a failure not yet diagnosed; the new flip-flops' hold margin against inputs that change 0.2 ns after the edge is the first suspect. The decoder alone takes 11.5 uW and the loads that the control drives about 15 uW, so the decoder is the next place to look as well.
 
 Ratioed master keeper
-   In the first own flip-flop an always-on ratioed keeper in the master latch was fed through a two-PMOS NOR that could not overpower it. The enable sat at 0.75 V, no wordline fired and about 130 uW flowed. The master keeper is now clocked, and only the slave keeper is ratioed against the flip-flop's own forward inverter.
-
-Write flip-flop behind the pulse
-   Once the access path was faster, the write flip-flop's falling output at ss came after the wordline enable, WEN pulsed to 1.1 V in a read after a write, and SAE came late. The write and address flip-flops have wider slave pass gates and stronger output stages, so their outputs lead the access flip-flop's.
+   In that attempt's first flip-flop an always-on ratioed keeper in the master latch was fed through a two-PMOS NOR that could not overpower it. The enable sat at 0.75 V, no wordline fired and about 130 uW flowed. The master keeper was made clocked, and only the slave keeper ratioed against the flip-flop's own forward inverter.
 
 Write pulse shorter than the cell's write at ff
-   The first control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there. The macro bench read back 92 of 192 bits at ff and the access bench read mostly zeros. The write-end chain's two delay stages are now 0.15/0.8 um, which makes the write wordline 1.08 ns wide at tt and 0.92 ns at ff in the control block bench. Two more stages in that chain, tried first, gave the same widths but left the whole macro without an operating point at tt.
+   The control ends a write about 0.44 ns after the wordline rises at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there. The macro bench reads back 97 of 192 bits at ff and the access bench reads mostly zeros. In the own-transistor control attempt, two delay stages of 0.15/0.8 um in the write-end chain made the write wordline 1.08 ns wide at tt and 0.92 ns at ff, and the macro then read 192 bits at ff. Two more stages in that chain gave the same widths but left the whole macro without an operating point at tt. The kit flip-flop control keeps its 0.44 ns pulse until the control is rebuilt, and the row stays open.
+
+Operating point of the whole macro
+   With the own-transistor control the whole macro's operating point failed at sf and then at ss (dynamic and true gmin stepping, source stepping, then the transient fallback), with singular-matrix warnings on the trim units' middle nets, on internal nodes of off stacks and on PSP's internal nodes. Nodesets on the flip-flops and the pulse loop did not cure it, and a shunt of 1 Tohm from every node to ground (option rshunt=1e12) cured one corner and not the next. With the kit flip-flop control the operating point converges at every corner.
+
+Co-simulation from a zero start
+   Started with uic, the d_cosim sequencer in the wake bench kept all its outputs but one at their initial 0, so the header was on through the off cycles. The same deck from an operating point gives HDR_N[0] high from the first clock edge and 0.90 uA at ff. The benches with the sequencer therefore start from an operating point.
 
 Benches and measures
 --------------------
@@ -83,9 +86,6 @@ Sparse solver fill-in at ss, -40 C
 
 Offset decisions near balance
    At ngspice's default reltol of 1e-3 one step of the 0.4 mV fine staircase could read reversed near balance, and four of a hundred offset runs stopped (not monotonic, no crossing, or timestep too small at ff and sf). The offset deck sets reltol=1e-4 for its own transients.
-
-Operating point of the whole macro
-   With the control built from own flip-flops the whole macro's operating point failed at sf and then at ss (dynamic and true gmin stepping, then the transient fallback), with singular-matrix warnings on the trim units' middle nets, on internal nodes of off stacks and on PSP's internal nodes. Nodesets on the flip-flops and the pulse loop did not cure it, and a shunt of 1 Tohm from every node to ground (option rshunt=1e12) cured one corner and not the next. The benches now start with uic: every node but the supplies and the preset cells starts at 0 V, and the macro powers up within the first clock cycle, before any access. The shunts stay in, at about 1 pA a node, a few nA in all against the 3 uA of the power-down row.
 
 Differential find
    ``.meas find v(a,b)`` on hierarchical nodes fails with "no such vector". The split is now measured as two finds and their difference.
