@@ -22,9 +22,26 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-Figures from the last whole `signoff run signoff/cadet.toml`, on the schematics with estimated wire loads (no layout is drawn yet). Each is the worst over the corners that its row names.
+The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml`, 1545 s on 8 cores), on the schematics with estimated wire loads. No layout is drawn yet, so none is extracted. Each figure is the worst over the corners that its row names.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| Bits read back, typical | at least 192 | 192 | tt | schematic | met |
+| Bits read back, every corner | at least 192 | 97 | ff (192 at tt, ss, sf, fs) | schematic | missed, open |
+| Read access | at most 3.0 ns | 2.43 ns | ss, -40 C (2.42 ns at 105 C) | schematic | met |
+| Bitline split at sense enable | at least 50 mV | 154 mV | ss, 105 C; no value at ff | schematic | open at ff |
+| Average power, 100 MHz | at most 100 uW | 199.6 uW | tt | schematic | missed, open |
+| Wake-up | at most 40 ns | 32.2 ns | ss, -40 C | schematic | met |
+| Wake-up, stretch | at most 20 ns | 32.2 ns | ss, -40 C | schematic | missed (stretch) |
+| Power-down current | at most 3 uA | 0.87 uA | ff | schematic | met |
+| Offset after trim, 20 samples | within 12 mV | -10.2 mV | ff, sample 2 | schematic | met |
+| Offset after trim, stretch | within 6 mV | -10.2 mV | ff, sample 2 | schematic | missed (stretch) |
+| Offset before trim, 20 samples | reported | -18.8 to 23.7 mV | tt | schematic | reported |
+| Trim reach beyond the offset | at least 0 mV | 1.85 mV | tt, sample 15 | schematic | met |
+| Access data (own row) | at least 64 bits | 27 | ff (64 elsewhere) | schematic | open at ff |
+| Write in the power-down request cycle (own row) | at least 16 bits | 16 | ss, sf | schematic | met |
+
+The trim step is 3.5 to 3.6 mV a code at tt over the 20 samples. The model, the sequencer's bench and reset test, its flow and the drawn column are not built yet, and stand in [signoff/pending](signoff/pending) with every miss above.
 
 ## Tools
 
