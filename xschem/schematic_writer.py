@@ -23,12 +23,10 @@ class Sch:
     def __init__(self):
         self.lines = ['v {xschem version=3.4.8RC file_version=1.3}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
         self.nlab = 0
-        self.x = 0
         self.y = 0
         self.col = 0
         self.ncols = 6
         self.pitch = (420, 160)
-        self.texts = []
 
     def port(self, kind, net, x, y):
         self.nlab += 1
