@@ -10,14 +10,16 @@ import gen_vectors  # noqa: E402
 VDD = 1.2
 
 
-def deck(delays=None, splits=None, swing=0.3, load_ohms=24e3, drop_sae=False):
+def deck(delays=None, splits=None, swing=0.3, load_ohms=24e3, drop_sae=False, sae_in_write=None, q_glitch=None):
     """A synthetic macro hierarchy with the nodes that the access measures read.
 
     delays: {(read, bit): ns from CLK to Q}, 1.5 ns elsewhere.
     splits: {(read, column): volts of split in the read's own direction}, 0.2 V elsewhere.
+    sae_in_write: index of a write cycle in which SAE fires.
+    q_glitch: (write index, bit, volts) of a Q bit that moves in a write cycle.
     """
     delays, splits = delays or {}, splits or {}
-    _, reads, end = gen_vectors.access()
+    _, reads, writes, end = gen_vectors.access()
     stop = gen_vectors.edge_ns(end + 1) * 1e-9
     edges = [gen_vectors.edge_ns(edge) * 1e-9 for edge in range(end + 2)]
     lines = ["access measures, synthetic", f".param vdd={VDD}",
@@ -30,12 +32,20 @@ def deck(delays=None, splits=None, swing=0.3, load_ohms=24e3, drop_sae=False):
             if level != levels[-1]:
                 times.append(gen_vectors.edge_ns(edge) * 1e-9 + delays.get((index, bit), 1.5) * 1e-9)
                 levels.append(level)
-        lines.append(f"vq{bit} q{bit} 0 {pwl(steps(levels, times))}")
+        points = steps(levels, times)
+        if q_glitch and q_glitch[1] == bit:
+            at = gen_vectors.edge_ns(writes[q_glitch[0]]) * 1e-9 + 2e-9
+            level = [volts for time, volts in points if time <= at][-1]
+            bump = level + q_glitch[2] if level < VDD / 2 else level - q_glitch[2]
+            points = sorted(points + [(at, level), (at + 0.1e-9, bump), (at + 0.2e-9, level)])
+        lines.append(f"vq{bit} q{bit} 0 {pwl(points)}")
     lines.append(".subckt fake_macro")
     sae_times = [gen_vectors.edge_ns(edge) * 1e-9 + 1.2e-9 for edge, _, _ in reads]
     if not drop_sae:
         sae = []
-        for time in sae_times:
+        fired = sae_times if sae_in_write is None else \
+            sorted(sae_times + [gen_vectors.edge_ns(writes[sae_in_write]) * 1e-9 + 1.2e-9])
+        for time in fired:
             sae += [(time - 25e-12, 0), (time + 25e-12, VDD), (time + 0.6e-9, VDD), (time + 0.65e-9, 0)]
         lines.append(f"vsae sae 0 {pwl([(0, 0)] + sae)}")
     for word in range(8):
@@ -94,8 +104,33 @@ def test_power_of_a_known_load():
     assert run(deck(load_ohms=12e3))["power_uw"] == pytest.approx(120, rel=0.01)
 
 
-def test_swing_at_wordline_fall():
+def test_swing_is_the_lowest_bitline():
     assert run(deck(swing=0.35))["bitline_swing_mv"] == pytest.approx(350, abs=10)
+    assert run(deck(swing=0.7))["bitline_swing_mv"] == pytest.approx(700, abs=10)
+
+
+def test_high_side_dip():
+    # the side that stays high falls by the swing less the split
+    assert run(deck(swing=0.35))["bitline_high_min_mv"] == pytest.approx(1200 - 350 + 200, abs=10)
+    assert run(deck(swing=0.6, splits={(5, 3): 0.1}))["bitline_high_min_mv"] == pytest.approx(1200 - 600 + 100, abs=10)
+
+
+def test_quiet_writes():
+    values = run(deck())
+    assert values["quiet_write_faults"] == 0
+    assert values["write_sae_peak_mv"] < 50
+
+
+def test_sense_enable_in_a_write_is_a_fault():
+    values = run(deck(sae_in_write=3))
+    assert values["quiet_write_faults"] == 1
+    assert values["write_sae_peak_mv"] == pytest.approx(1200, abs=20)
+
+
+def test_q_moving_in_a_write_is_a_fault():
+    assert run(deck(q_glitch=(0, 2, 0.5)))["quiet_write_faults"] == 1
+    assert run(deck(q_glitch=(7, 6, 0.5)))["write_q_move_mv"] == pytest.approx(500, abs=20)
+    assert run(deck(q_glitch=(7, 6, 0.1)))["quiet_write_faults"] == 0
 
 
 def test_missing_sense_enable_fails():

@@ -14,8 +14,9 @@ def schedule():
     return values
 
 
-def deck(rise_ns=None, idle_bump=0.0, load_ohms=1.2e6, drop_pd=False):
-    """PD falls 0.2 ns after its launch edge; Q bits rise rise_ns after the first read's edge."""
+def deck(rise_ns=None, idle_bump=0.0, load_ohms=1.2e6, drop_pd=False, rail_mv=20.0):
+    """PD falls 0.2 ns after its launch edge; Q bits rise rise_ns after the first read's edge.
+    The periphery rail sits at rail_mv through the off window."""
     times = schedule()
     rise_ns = rise_ns or {}
     launch, first, stop = times["t_pd_launch"], times["t_first_read"], times["t_stop"]
@@ -26,7 +27,10 @@ def deck(rise_ns=None, idle_bump=0.0, load_ohms=1.2e6, drop_pd=False):
         at = first + rise_ns.get(bit, 2.0) * 1e-9
         bump = [(launch + 5e-9, 0), (launch + 5.1e-9, idle_bump), (launch + 5.2e-9, 0)] if bit == 4 and idle_bump else []
         lines.append(f"vq{bit} q{bit} 0 {pwl([(0, 0)] + bump + [(at - 25e-12, 0), (at + 25e-12, VDD)])}")
-    lines += ["vmacro vdd_macro 0 {vdd}", f"rload vdd_macro 0 {load_ohms}",
+    off_from = times["t_off_from"]
+    lines += [".subckt fake_macro", f"vrail vddp 0 {pwl([(0, VDD), (off_from - 20e-9, VDD), (off_from - 10e-9, rail_mv / 1000)])}",
+              ".ends", "xmacro fake_macro",
+              "vmacro vdd_macro 0 {vdd}", f"rload vdd_macro 0 {load_ohms}",
               f".include {MEAS / 'wake_schedule.inc'}", f".include {MEAS / 'wake.inc'}",
               f".tran 10p {stop:.4e}", ".end"]
     return "\n".join(lines) + "\n"
@@ -55,6 +59,11 @@ def test_power_down_current_of_a_known_load():
 def test_idle_q_bump_is_seen():
     assert run(deck())["q_idle_mv"] == pytest.approx(0, abs=1)
     assert run(deck(idle_bump=0.4))["q_idle_mv"] == pytest.approx(400, abs=10)
+
+
+def test_rail_at_the_start_of_the_off_window():
+    assert run(deck())["vddp_off_mv"] == pytest.approx(20, abs=0.5)
+    assert run(deck(rail_mv=300))["vddp_off_mv"] == pytest.approx(300, abs=1)
 
 
 def test_missing_pd_fails():

@@ -1,15 +1,17 @@
-* supplies: the macro's own supply is apart from the bench logic, so its current is the macro's alone
-vmacro vdd_macro 0 {vdd}
-vbench vdd 0 {vdd}
+* supplies ramp up from 0 V with every node at 0 (uic), as at power-up
+* the macro's own supply is apart from the bench logic, so its current is the macro's alone
+vmacro vdd_macro 0 pwl(0 0 3n {vdd})
+vbench vdd 0 pwl(0 0 3n {vdd})
 
 * clock through a kit buffer
 vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 xclock_buffer clk clock_source vdd 0 sg13g2_buf_8
 
-* RST_N and PD from launch flip-flops, the access pins from kit buffers, all about 0.2 ns after the rising edge
+* PD from a launch flip-flop and the access pins from kit buffers, about 0.2 ns after the rising edge
+* RST_N comes from a buffer, so it is low from time zero and not a power-up state of a flip-flop
 apower_bridge [rst_n_v pd_v] [rst_n_next pd_next] stimulus_levels
 .model stimulus_levels dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-xlaunch_rst_n rst_n clk rst_n_next vdd vdd 0 sg13g2_dfrbpq_1
+xdrive_rst_n rst_n rst_n_next vdd 0 sg13g2_buf_1
 xlaunch_pd pd clk pd_next vdd vdd 0 sg13g2_dfrbpq_1
 apins_bridge [en_v we_v a0_v a1_v a2_v d0_v d1_v d2_v d3_v d4_v d5_v d6_v d7_v]
 + [en_next we_next a0_next a1_next a2_next d0_next d1_next d2_next d3_next d4_next d5_next d6_next d7_next] stimulus_levels

@@ -1,5 +1,7 @@
-* power-down current of array, clamps and off header, from the macro's own supply
+* power-down current of array, clamps and off header, from the macro's own supply, once VDDP is empty
 .meas tran off_current avg i(vmacro) from=t_off_from to=t_off_to
+.meas tran vddp_off find v(xmacro.vddp) at=t_off_from
+.meas tran vddp_off_mv param='vddp_off*1000'
 .meas tran pd_current_ua param='-off_current*1e6'
 
 * wake-up: PD falling at the launch flip-flop to the last Q bit of the first read

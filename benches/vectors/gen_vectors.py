@@ -133,15 +133,20 @@ def macro():
 
 
 def access():
-    """Eight writes, then sixteen cycles alternating read and write.
+    """Eight writes, then sixteen cycles alternating read and write, then a
+    read after a write and a read after a read.
 
     Each word is read and then written with its complement, so consecutive
     reads return 0x55 and 0xAA in turn and every Q bit toggles. A read of
-    word 7 ahead of them sets Q to 0xAA.
+    word 7 ahead of them sets Q to 0xAA. The precharge hold, clamps and
+    isolation follow RST_N, so the control leaves power-up with accesses
+    refused.
     """
-    schedule = Schedule(30, pd=0, rst_n=1)
+    schedule = Schedule(34, pd=0, rst_n=0)
+    schedule.hold(2, rst_n=1)
     memory = {}
-    edge = 2
+    writes = []
+    edge = 3
     for word in range(8):
         memory[word] = checkerboard(word)
         schedule.access(edge, word, memory[word])
@@ -156,15 +161,21 @@ def access():
         edge += 1
         memory[word] ^= 0xFF
         schedule.access(edge, word, memory[word])
+        writes.append(edge)
         edge += 1
-    return schedule, reads, edge
+    for word in (7, 6):
+        schedule.access(edge, word)
+        reads.append((edge, word, memory[word]))
+        edge += 1
+    return schedule, reads, writes, edge
 
 
-def access_measures(reads):
-    """Access time of every Q bit, bitline split at SAE in every column, and
-    the swing of the falling bitline of column 0 when the wordline falls."""
+def access_measures(reads, writes):
+    """Access time of every Q bit, bitline split at SAE in every column, the
+    lowest bitline of each read, the lowest bitline on the side that stays
+    high, and SAE and Q in the write cycles."""
     lines = [f"* {NOTE}"]
-    times, splits, swings = [], [], []
+    times, splits, swings, highs = [], [], [], []
     for index, (edge, word, expected) in enumerate(reads):
         at = edge_ns(edge)
         bits = []
@@ -175,26 +186,49 @@ def access_measures(reads):
             bits.append(name)
         lines.append(f".meas tran access_r{index} param='" + nested("max", bits) + "'")
         times.append(f"access_r{index}")
-        columns = []
+        columns, lows, stays = [], [], []
         for column in range(8):
             sign = 1 if (expected >> column) & 1 else -1
             name = f"split_r{index}_c{column}"
             for side in ("bl", "blb"):
                 lines.append(f".meas tran {name}_{side} find v(xmacro.xcol{column}.{side}) "
                              f"when v(xmacro.sae)='vdd/2' rise=1 td={at:.2f}n")
+                low = f"low_r{index}_c{column}_{side}"
+                lines.append(f".meas tran {low} min v(xmacro.xcol{column}.{side}) from={at:.2f}n to={at + PERIOD_NS:.2f}n")
+                lows.append(low)
             lines.append(f".meas tran {name}_mv param='{sign}*({name}_bl-{name}_blb)*1000'")
             columns.append(f"{name}_mv")
+            stays.append(f"low_r{index}_c{column}_{'bl' if sign > 0 else 'blb'}")
         lines.append(f".meas tran split_r{index}_mv param='" + nested("min", columns) + "'")
         splits.append(f"split_r{index}_mv")
-        low = "blb" if expected & 1 else "bl"
-        name = f"swing_r{index}"
-        lines.append(f".meas tran {name} find v(xmacro.xcol0.{low}) when v(xmacro.wl{word})='vdd/2' fall=1 td={at:.2f}n")
-        lines.append(f".meas tran {name}_mv param='(vdd-{name})*1000'")
-        swings.append(f"{name}_mv")
+        lines.append(f".meas tran swing_r{index}_mv param='(vdd-" + nested("min", lows[:8]) + ")*1000'")
+        lines.append(f".meas tran swing_r{index}b_mv param='(vdd-" + nested("min", lows[8:]) + ")*1000'")
+        swings += [f"swing_r{index}_mv", f"swing_r{index}b_mv"]
+        lines.append(f".meas tran high_r{index}_mv param='" + nested("min", stays) + "*1000'")
+        highs.append(f"high_r{index}_mv")
+    # SAE must stay low and Q must hold in every write cycle
+    faults = []
+    for index, edge in enumerate(writes):
+        start, end = edge_ns(edge), edge_ns(edge + 1)
+        name = f"quiet_w{index}"
+        lines.append(f".meas tran {name}_sae max v(xmacro.sae) from={start:.2f}n to={end:.2f}n")
+        moves = []
+        for bit in range(8):
+            lines.append(f".meas tran {name}_q{bit}_max max v(q{bit}) from={start:.2f}n to={end:.2f}n")
+            lines.append(f".meas tran {name}_q{bit}_min min v(q{bit}) from={start:.2f}n to={end:.2f}n")
+            lines.append(f".meas tran {name}_q{bit} param='{name}_q{bit}_max-{name}_q{bit}_min'")
+            moves.append(f"{name}_q{bit}")
+        lines.append(f".meas tran {name}_q param='" + nested("max", moves) + "'")
+        lines.append(f".meas tran {name}_faults param='({name}_sae > 0.3*vdd ? 1 : 0) + ({name}_q > 0.25*vdd ? 1 : 0)'")
+        faults.append(f"{name}_faults")
     # ngspice's expression parser loses long nested lines, so worst cases are taken per read first
     lines.append(".meas tran access_ns param='" + nested("max", times) + "*1e9'")
     lines.append(".meas tran split_mv param='" + nested("min", splits) + "'")
     lines.append(".meas tran bitline_swing_mv param='" + nested("max", swings) + "'")
+    lines.append(".meas tran bitline_high_min_mv param='" + nested("min", highs) + "'")
+    lines.append(".meas tran write_sae_peak_mv param='" + nested("max", [f"quiet_w{i}_sae" for i in range(len(writes))]) + "*1000'")
+    lines.append(".meas tran write_q_move_mv param='" + nested("max", [f"quiet_w{i}_q" for i in range(len(writes))]) + "*1000'")
+    lines.append(".meas tran quiet_write_faults param='" + " + ".join(faults) + "'")
     return "\n".join(lines) + "\n"
 
 
@@ -228,20 +262,29 @@ def entry_write():
 
 
 def wake():
-    """Reset with PD high, three cycles off, wake, then read a word of 0xFF.
+    """Power-up with PD high, a first wake that writes 0xFF to word 0 and its
+    complement to word 1, a power-down until VDDP is empty, and the measured
+    wake with a read of word 0.
 
-    The read request and its address are raised before PD falls and held until
-    the macro accepts them at the second edge after the one that samples PD low.
+    A cell ramped up from 0 V holds no planned value, so the word read after
+    the power-down is written after power-up. The read request and its
+    address are raised before PD falls and held until the macro accepts them
+    at the second edge after the one that samples PD low.
     """
-    schedule = Schedule(16)
+    schedule = Schedule(30)
     schedule.hold(2, rst_n=1)
-    wake_edge = 7
+    schedule.hold(4, pd=0)
+    schedule.access(6, 0, 0xFF)
+    schedule.access(7, 1, 0x00)
+    schedule.hold(8, pd=1)
+    off_from, off_to = 20, 23
+    wake_edge = off_to + 1
     schedule.hold(wake_edge, pd=0)
     first = wake_edge + 2
     for edge in range(wake_edge - 1, first + 1):
         schedule.access(edge, 0)
     schedule.reads = [first]
-    return schedule, wake_edge, first
+    return schedule, wake_edge, first, (off_from, off_to)
 
 
 def write_vectors(name, schedule):
@@ -255,12 +298,12 @@ def main():
     write_vectors("macro", schedule)
     (MEAS / "macro_bits.inc").write_text(measures)
 
-    schedule, reads, end = access()
+    schedule, reads, writes, end = access()
     write_vectors("access", schedule)
     window = [f"* {NOTE}", f".param t_stop={edge_ns(end + 1) + 1.0:.1f}n",
               f".param t_window_start={edge_ns(reads[0][0]):.1f}n", f".param t_window_end={edge_ns(end):.1f}n"]
     (MEAS / "access_schedule.inc").write_text("\n".join(window) + "\n")
-    (MEAS / "access_times.inc").write_text(access_measures(reads))
+    (MEAS / "access_times.inc").write_text(access_measures(reads, writes))
     (MEAS / "access_bits.inc").write_text(bit_measures("read_bits_correct", [(edge, expected) for edge, _, expected in reads]))
 
     schedule, checks, end = entry_write()
@@ -269,11 +312,11 @@ def main():
     (MEAS / "entry_write_schedule.inc").write_text("\n".join(window) + "\n")
     (MEAS / "entry_write_bits.inc").write_text(bit_measures("entry_bits_correct", checks))
 
-    schedule, wake_edge, first = wake()
+    schedule, wake_edge, first, (off_from, off_to) = wake()
     write_vectors("wake", schedule)
     lines = [f"* {NOTE}", f".param t_stop={edge_ns(first + 2) + 2.0:.1f}n",
              f".param t_pd_launch={edge_ns(wake_edge - 1):.1f}n", f".param t_first_read={edge_ns(first):.1f}n",
-             f".param t_off_from={edge_ns(3):.1f}n t_off_to={edge_ns(wake_edge - 1):.1f}n"]
+             f".param t_off_from={edge_ns(off_from):.1f}n t_off_to={edge_ns(off_to):.1f}n"]
     (MEAS / "wake_schedule.inc").write_text("\n".join(lines) + "\n")
 
 
