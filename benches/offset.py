@@ -22,6 +22,7 @@ COARSE = 5e-3
 GUIDED = 1e-3
 FINE = 0.4e-3
 DESIGN_STEP = 3.7e-3
+STEP_CODE = 3
 MOVES = 6
 REPEAT_LIMIT = 0.1e-3
 CODES = range(-7, 8)
@@ -133,6 +134,14 @@ def estimate_code(offset, step):
     if not step > 0:
         raise OffsetError(f"trim step {step * 1e3:.3f} mV is not positive")
     return max(-7, min(7, round(offset / step)))
+
+
+def code_step(plus, minus, code=STEP_CODE):
+    """Offset change per code from the offsets at +code and -code, positive when a positive code cancels a positive
+    offset."""
+    if not (math.isfinite(plus) and math.isfinite(minus)):
+        raise OffsetError("an offset at +/-%d has no crossing" % code)
+    return (minus - plus) / (2 * code)
 
 
 def trim_margin(offset, full_offsets):
@@ -277,16 +286,31 @@ def search(session):
     step = (before - full[7 * direction]) / (7 * direction)
     offsets = {0: before, **full}
     center = estimate_code(before, step)
-    for code in (center - 1, center, center + 1):
-        if code in CODES and code not in offsets:
-            offsets[code] = session.offset(code, before - code * step, FINE)
+    if center not in offsets:
+        offsets[center] = session.offset(center, before - center * step, FINE)
+
+    # the offset falls as the code rises, so only the neighbour on the side of the residual can come closer
+    neighbour = center + (1 if offsets[center] > 0 else -1)
+    if neighbour in CODES and neighbour not in offsets:
+        offsets[neighbour] = session.offset(neighbour, before - neighbour * step, FINE)
     chosen = nearest_code(offsets)
     return before, step, trim_margin(before, full), chosen, offsets[chosen]
+
+
+def step_only(session, corner, parameters):
+    """Trim step at the bench's own corner, from codes +3 and -3 on one session."""
+    session.condition(parameters, corner["temp"], corner["vdd"])
+    plus = session.offset(STEP_CODE, -STEP_CODE * DESIGN_STEP, GUIDED)
+    minus = session.offset(-STEP_CODE, STEP_CODE * DESIGN_STEP, GUIDED)
+    print(f"offset_code_p{STEP_CODE}_mv = {plus * 1e3:.4f}")
+    print(f"offset_code_m{STEP_CODE}_mv = {minus * 1e3:.4f}")
+    print(f"trim_step_mv = {code_step(plus, minus) * 1e3:.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--codes", action="store_true", help="also print the tt offset at every code")
+    parser.add_argument("--step", action="store_true", help="only the step per code at the bench's corner")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -299,6 +323,12 @@ def main():
     own = corner_parameters(models, corner)
 
     session = Session(deck, folder / "offset.log")
+    if arguments.step:
+        try:
+            step_only(session, corner, own)
+        finally:
+            session.close()
+        return
     try:
         session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
         before, step, margin, code, residual = search(session)

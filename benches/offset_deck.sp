@@ -17,14 +17,27 @@ vddp vddp 0 {vdd}
 vsae sae_in 0 pulse(0 {vdd} {tfirst-2*tperiod} 20p 20p 1n {tperiod})
 xsae sae sae_in vdd 0 sg13g2_buf_2
 
+* column on the bitlines, as in cadet_column, with its wordlines low, precharge off and write driver idle
+xcell0 0 bl blb vdd 0 cadet_bitcell
+xcell1 0 bl blb vdd 0 cadet_bitcell
+xcell2 0 bl blb vdd 0 cadet_bitcell
+xcell3 0 bl blb vdd 0 cadet_bitcell
+xcell4 0 bl blb vdd 0 cadet_bitcell
+xcell5 0 bl blb vdd 0 cadet_bitcell
+xcell6 0 bl blb vdd 0 cadet_bitcell
+xcell7 0 bl blb vdd 0 cadet_bitcell
+xprecharge vddp bl blb vddp cadet_precharge
+xwrite 0 0 bl blb vddp 0 cadet_write_driver
+xwire_bl bl 0 cparasitic c=4.5f
+xwire_blb blb 0 cparasitic c=4.5f
+
 * bitline staircase, replaced before every transient
-* the source resistors draw no mismatch because they belong to the bench, and kickback through an unequal pair moves the offset
+* about 10 kohm lies between the precharge devices and a cell's read path, so kickback before isolation falls on the
+* column's own capacitance; the resistors draw no mismatch because they belong to the bench
 vbl bl_drive 0 pwl(0 {vdd-0.025} 1n {vdd-0.025})
 vblb blb_drive 0 pwl(0 {vdd-0.025} 1n {vdd-0.025})
-xrbl bl_drive bl 0 rppd w=0.5u l=2u mm_ok=0
-xrblb blb_drive blb 0 rppd w=0.5u l=2u mm_ok=0
-xcbl bl 0 cparasitic c=20f
-xcblb blb 0 cparasitic c=20f
+xrbl bl_drive bl 0 rppd w=0.5u l=19u mm_ok=0
+xrblb blb_drive blb 0 rppd w=0.5u l=19u mm_ok=0
 
 * trim code
 vtrim3 trim3 0 0

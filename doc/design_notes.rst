@@ -27,8 +27,32 @@ Both outputs high at ff
 No fixed load
    The planned fixed MIM load was left out. The trim banks and the devices already put 26 to 28 fF on each integration node, and the fixed load cost energy and step.
 
+Bitline kickback
+   The input pair's channel charge came from the bitlines when the tail fired, and in the column bench at tt the high bitline fell from 1.25 to 0.62 V within 0.1 ns of SAE. PMOS pass devices between the bitlines and the input gates now isolate the pair, and the high bitline stays above 1.06 V at tt.
+
+Isolation at SAE itself
+   With the pass devices gated by SAE directly, the gates floated before the channel formed and followed the tail node (about 1.13 V before firing) down through the gate-source capacitance. The pair ran near threshold and decided in 330 to 420 ps at tt and up to 950 ps at ss, so the pass devices now turn off through two inverters after SAE.
+
+Isolation timed by the latch
+   Turning the pass devices off from a NAND of LAT and LATB came too late: the bitlines had already fallen about 0.45 V at tt.
+
+Coupling capacitors on the gates
+   A cap_cmim from a delayed SAE to each input gate, meant to restore the overdrive after isolation, raised the energy to 92 to 118 fJ and gave a wrong decision, so it was dropped.
+
+Unskewed isolation delay
+   Plain delay inverters turned the pass devices off about 60 ps after SAE, once the channel had formed, and the high bitline still fell 0.28 V at tt. Skewed inverters (a strong pull-down, then a strong pull-up) cut this to 0.19 V, at 16 ps more decision time at tt and 35 ps more at ss.
+
+Trim step with one divider per weight
+   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca give 3.6 to 3.8 mV. Bit 0 is weaker than a binary weight (about 3.2 mV against 3.9 mV), so the steps alternate between 3.0 and 4.7 mV, and the sweep stays monotonic.
+
+Energy window
+   The block bench first integrated the supply current across the trim-code change, which read 16 fJ high on one firing. The windows now leave the change out.
+
 Offset bench
 ------------
+
+Column load in the offset bench
+   The offset bench now carries the column's own bitline load: eight bitcells with their wordlines low, the precharge off, an idle write driver and the wire. The eight bitcells take about 40 % of each transient, and a run takes 44 to 56 s. A 2 ns staircase period lost monotonic decisions at ss (no crossing on sample 8) and was not taken.
 
 Source resistor mismatch
    The rppd source resistors of the offset bench drew their own mismatch and moved the offset by about 1.4 mV through kickback. They are placed with mm_ok=0, because they stand for the bench and not for the macro.
@@ -75,8 +99,38 @@ Operating point of the whole macro
 Co-simulation from a zero start
    Started with uic, the d_cosim sequencer in the wake bench kept all its outputs but one at their initial 0, so the header was on through the off cycles. The same deck from an operating point gives HDR_N[0] high from the first clock edge and 0.90 uA at ff. The benches with the sequencer therefore start from an operating point.
 
+Layout
+------
+
+Minimum MIM below MIM.f
+   A cap_cmim of 1.14 by 1.14 um is 1.2996 um2, which the kit's MIM.f (1.30 um2) flags, and Magic's cap_cmim generator refuses sides below 2 um. The MIMs are drawn by the layout script, and the smallest is 1.14 by 1.15 um, inside LVS's 1 % tolerance.
+
+TopMetal1 sets the trim unit
+   Each MIM top plate needs TopMetal1 at least 1.64 um wide and 1.64 um from other nets, and TopVia1 must stay 1.17 um from Vmim, so the two MIMs of a unit cannot sit side by side in half a column. Each unit stacks its lower MIM, the middle-net landing and Ca vertically, and bit 0's 3.42 um lower MIM takes a row of its own in each bank.
+
+Wide-metal check missed plates
+   The rule script first used KLayout's shielded separation check, and two wide MIM plates 0.24 um apart gave no pair, because each plate's own edges shielded the other. The check is now unshielded, with a test of two wide lines facing each other.
+
+Empty layout from another kit's rc file
+   With PDK set to another kit, Magic loaded its minimum technology, reported every layer unknown and wrote an empty GDS with exit status 0. The script exits 1 unless the technology is ihp-sg13g2, the Makefile names the kit's magicrc, and it sets PDK itself rather than taking it from the environment.
+
+Via pad on the input track
+   A VSS via stack in the sense amplifier's top band put a Metal2 pad on the IN strap and shorted IN to VSS, which Magic's DRC showed only as a notch. The rail now reaches the VSS strap through a Metal3 jog.
+
+Mirror set after the first shape
+   In the loop that draws the isolation devices the mirror sign was set after the first shape, so the INB device lost its gate and BLB was shorted to INB through the diffusion. LVS reported a missing PMOS, and the sign is now set first.
+
+Unequal input wiring
+   The cross-quad input pair joins IN at the top and bottom lines and INB at the middle line, so IN had 3.9 fF of wire against 2.0 fF on INB. Open stubs and equal strap lengths now give 4.3 and 4.0 fF.
+
 Benches and measures
 --------------------
+
+Trip point taken during a write
+   The cell-margin bench first took each inverter's trip point as the value of one storage node when the other crossed VDD/2 during a write. The node pulled by the bitline is already near 0 V by then (-84 mV at tt), because the far node rises slowly through its long pull-up, so the estimate was meaningless. The trip point is now found on a copy of the cell's inverter, drawn without mismatch and swept slowly in the same run, so only the cell's own read excursions carry mismatch. A dc sweep in the same deck was tried first, but its measures cannot enter the transient's.
+
+Write time of a one
+   Counting the write from the node that rises made a write of one look 0.3 ns slower than a write of zero, because that node rises through the long pull-up after the cell has already flipped. The flip is now the moment the two storage nodes cross.
 
 Long nested measures
    A single .meas param line that nested max() or min() over 64 measures made ngspice report an undefined parameter. The worst case is now taken per read first (eight terms), then over the reads.

@@ -121,6 +121,23 @@ def test_trim_margin_takes_the_needed_direction():
         offset.trim_margin(10e-3, {-7: 14e-3})
 
 
+def test_code_step_sign_and_size():
+    assert offset.code_step(-11.1e-3, 11.1e-3) == pytest.approx(3.7e-3)
+    assert offset.code_step(11.1e-3, -11.1e-3) == pytest.approx(-3.7e-3)
+    assert offset.code_step(-10e-3, 12e-3) == pytest.approx(22e-3 / 6)
+    assert offset.code_step(12e-3, -10e-3) == pytest.approx(-22e-3 / 6)
+    assert offset.code_step(-2e-3, 2e-3, code=1) == pytest.approx(2e-3)
+
+
+def test_code_step_without_crossing_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.code_step(math.inf, 11e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.code_step(-11e-3, -math.inf)
+    with pytest.raises(offset.OffsetError):
+        offset.code_step(math.nan, 11e-3)
+
+
 def test_code_bits_are_sign_magnitude():
     assert offset.code_bits(3) == {"vtrim3": 0, "vtrim2": 0, "vtrim1": 1, "vtrim0": 1}
     assert offset.code_bits(-5) == {"vtrim3": 1, "vtrim2": 1, "vtrim1": 0, "vtrim0": 1}

@@ -56,11 +56,11 @@ class Sch:
             self.y += self.pitch[1]
         return x + 100, y + 40
 
-    def mos(self, kind, name, d, g, s, b, w, l='0.13u', note=None):
+    def mos(self, kind, name, d, g, s, b, w, l='0.13u', note=None, ng=1):
         x, y = self.slot()
         model = 'sg13_lv_nmos' if kind == 'n' else 'sg13_lv_pmos'
-        self.lines.append('C {sg13g2_pr/%s.sym} %s %s 0 0 {name=%s l=%s w=%s ng=1 m=1 model=%s spiceprefix=X}'
-                          % (model, fmt(x), fmt(y), name, l, w, model))
+        self.lines.append('C {sg13g2_pr/%s.sym} %s %s 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}'
+                          % (model, fmt(x), fmt(y), name, l, w, ng, model))
         for pin, net in zip('DGSB', (d, g, s, b)):
             dx, dy = MOS_PINS[kind][pin]
             self.label(x + dx, y + dy, net)
@@ -73,6 +73,15 @@ class Sch:
                           % (fmt(x), fmt(y), name, c))
         self.label(x, y - 30, a)
         self.label(x, y + 30, b)
+        if note:
+            self.text(note, x + 60, y + 20)
+
+    def mim(self, name, plus, minus, w, l, note=None):
+        x, y = self.slot()
+        self.lines.append('C {sg13g2_pr/cap_cmim.sym} %s %s 0 0 {name=%s model=cap_cmim w=%s l=%s m=1 spiceprefix=X}'
+                          % (fmt(x), fmt(y), name, w, l))
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
         if note:
             self.text(note, x + 60, y + 20)
 
