@@ -28,7 +28,7 @@ $(SEQUENCER): rtl/cadet_sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-# the drawn column, and its schematic for LVS: the leaf netlists and the column without its estimated wire loads
+# the drawn column, and its schematic for LVS: the leaf netlists and the column
 LAYOUT := $(BUILD)/layout
 layout: $(LAYOUT)/cadet_column.gds $(LAYOUT)/cadet_column.spice
 
@@ -38,8 +38,8 @@ $(LAYOUT)/cadet_column.gds: layout/cadet_column.tcl layout/draw.tcl
 
 $(LAYOUT)/cadet_column.spice: spice/cadet_column.spice $(addprefix $(BUILD)/xschem/,cadet_bitcell.spice cadet_precharge.spice cadet_write_driver.spice cadet_sense_amp.spice)
 	@mkdir -p $(@D)
-	{ echo "* written by make layout: the leaf netlists, then spice/cadet_column.spice without its wire loads"; \
-	  cat $(filter $(BUILD)/%,$^); grep -v cparasitic $<; } > $@
+	{ echo "* written by make layout: the leaf netlists, then spice/cadet_column.spice"; \
+	  cat $(filter $(BUILD)/%,$^) $<; } > $@
 
 # own measurement of LU.b and the wide-metal spacing rules on the drawn column
 layout-rules: layout

@@ -17,10 +17,4 @@ xprecharge PRE_N BL BLB VDDP cadet_precharge
 xwrite D WEN BL BLB VDDP VSS cadet_write_driver
 xsense SAE BL BLB TRIM3 TRIM2 TRIM1 TRIM0 OUT OUTB VDDP VSS cadet_sense_amp
 
-* estimated wire loads, removed once the column is drawn
-xwire_bl BL VSS cparasitic c=4.5f
-xwire_blb BLB VSS cparasitic c=4.5f
-xwire_out OUT VSS cparasitic c=3f
-xwire_outb OUTB VSS cparasitic c=3f
-
 .ends cadet_column

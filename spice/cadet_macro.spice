@@ -30,18 +30,19 @@ xout5 OUT5 OUTB5 ISO Q5 VDDP VDD VSS cadet_output
 xout6 OUT6 OUTB6 ISO Q6 VDDP VDD VSS cadet_output
 xout7 OUT7 OUTB7 ISO Q7 VDDP VDD VSS cadet_output
 
-* estimated wire loads: wordlines 25 um, column controls 45 um, data 30 um, at 0.15 fF/um
-xwire_wl0 WL0 VSS cparasitic c=3.8f
-xwire_wl1 WL1 VSS cparasitic c=3.8f
-xwire_wl2 WL2 VSS cparasitic c=3.8f
-xwire_wl3 WL3 VSS cparasitic c=3.8f
-xwire_wl4 WL4 VSS cparasitic c=3.8f
-xwire_wl5 WL5 VSS cparasitic c=3.8f
-xwire_wl6 WL6 VSS cparasitic c=3.8f
-xwire_wl7 WL7 VSS cparasitic c=3.8f
-xwire_pre_n PRE_N VSS cparasitic c=6.8f
-xwire_wen WEN VSS cparasitic c=6.8f
-xwire_sae SAE VSS cparasitic c=6.8f
+* estimated wire loads of the routing outside the drawn columns, at 0.15 fF/um: wordlines 10 um from the decoder,
+* column controls 20 um from the control, data 30 um
+xwire_wl0 WL0 VSS cparasitic c=1.5f
+xwire_wl1 WL1 VSS cparasitic c=1.5f
+xwire_wl2 WL2 VSS cparasitic c=1.5f
+xwire_wl3 WL3 VSS cparasitic c=1.5f
+xwire_wl4 WL4 VSS cparasitic c=1.5f
+xwire_wl5 WL5 VSS cparasitic c=1.5f
+xwire_wl6 WL6 VSS cparasitic c=1.5f
+xwire_wl7 WL7 VSS cparasitic c=1.5f
+xwire_pre_n PRE_N VSS cparasitic c=3f
+xwire_wen WEN VSS cparasitic c=3f
+xwire_sae SAE VSS cparasitic c=3f
 xwire_dq0 DQ0 VSS cparasitic c=4.5f
 xwire_dq1 DQ1 VSS cparasitic c=4.5f
 xwire_dq2 DQ2 VSS cparasitic c=4.5f
