@@ -242,31 +242,33 @@ proc sense_core {} {
     }
     set ::mirror 1
     rect m4 -2.75 -2.2 2.75 -1.9
-    rect pdiff -1.45 -1.43 -0.13 -1.13
-    contacts pdc -1.3 -1.43 0.3
-    contacts pdc -0.28 -1.43 0.3
-    rect pdiff 0.36 -1.73 1.45 -1.13
-    contacts pdc 0.51 -1.73 0.6
-    contacts pdc 1.3 -1.73 0.6
+    contact pdc -1.3 -1.28
+    contact pdc -0.28 -1.28
+    rect pdiff -1.15 -1.355 -0.43 -1.205
+    strip pdiff 0.51 -1.73 0.5 0.13 3
+    rect ndiff -1.45 -3.05 -0.13 -2.45
     contact ndc -1.3 -2.6
     contact ndc -0.28 -2.6
-    rect ndiff -1.15 -2.675 -0.43 -2.525
-    rect ndiff 0.36 -2.75 1.45 -2.45
-    contacts ndc 0.51 -2.75 0.3
-    contacts ndc 1.3 -2.75 0.3
-    rect poly -0.83 -2.855 -0.7 -0.95
-    rect poly 0.7 -2.93 0.83 -0.95
+    # the ISO pull-down's drain pad sits 0.06 um left of the pull-up's drain so it clears the gate by 0.1 um
+    contact ndc 0.45 -2.6
+    contact ndc 1.3 -2.6
+    rect ndiff 0.6 -2.675 1.15 -2.525
+    rect poly -0.83 -3.23 -0.7 -0.95
+    rect poly 0.7 -2.93 0.83 -1.55
+    rect poly 0.7 -2.2 1.34 -1.9
     contact pc -0.765 -2.05
     contact pc 0.765 -2.05
     rect m1 -1.45 -1.43 -1.15 -0.8
-    rect m1 1.15 -1.58 1.45 -0.8
+    rect m1 0.87 -1.48 1.17 -0.8
     rect m1 -1.45 -3.23 -1.15 -2.6
     rect m1 1.15 -3.23 1.45 -2.6
     rect m1 -0.43 -2.6 -0.13 -1.28
     rect m1 -0.43 -2.2 0.915 -1.9
-    via 1 0.51 -1.43
-    via 1 0.51 -2.6
-    rect m2 0.32 -2.6 0.7 -1.43
+    via 1 0.51 -1.48
+    via 1 1.53 -1.48
+    via 1 0.45 -2.6
+    rect m2 0.51 -1.67 1.53 -1.29
+    rect m2 0.32 -2.6 0.7 -1.48
     stack 2 4 0.51 -2.05
     rect m1 -$half -3.23 $half -2.93
     stack 1 3 -2.3 -3.08
