@@ -1,93 +1,142 @@
 #!/usr/bin/env python3
 """Types out xschem/cadet_control.sch. Run: python3 xschem/gen_control.py"""
 
-import sys
 import os
+import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic_writer import Sch
-P = dict(sae_inv=3, done_inv=6, wl_buf='inv_4', wdelay=['dlygate4sd1_1'], detp='1u', detn='1u')
-for a in sys.argv[1:]:
-    k, v = a.split('=')
-    P[k] = eval(v)
+
+LONG = '1.5u'
+WRITE_LENGTH = '3u'
 
 s = Sch()
-names = ['CLK', 'EN', 'WE', 'A0', 'A1', 'A2'] + ['D%d' % i for i in range(8)] + ['PRE_HOLD']
-outs = ['AQ0', 'AQ1', 'AQ2'] + ['DQ%d' % i for i in range(8)] + ['WLEN', 'PRE_N', 'WEN', 'SAE']
-ports = [('ipin', n) for n in names] + [('opin', n) for n in outs] + [('iopin', 'VDDP'), ('iopin', 'VSS')]
+inputs = ['CLK', 'EN', 'WE', 'A0', 'A1', 'A2'] + ['D%d' % i for i in range(8)] + ['PRE_HOLD']
+outputs = ['AQ0', 'AQ1', 'AQ2'] + ['DQ%d' % i for i in range(8)] + ['WLEN', 'PRE_N', 'WEN', 'SAE']
+ports = [('ipin', n) for n in inputs] + [('opin', n) for n in outputs] + [('iopin', 'VDDP'), ('iopin', 'VSS')]
 for k, (kind, net) in enumerate(ports):
     s.port(kind, net, -300, k * 40)
 s.y = len(ports) * 40 + 80
 s.ncols = 4
 s.pitch = (460, 160)
 
-s.title('clock buffer and input flip-flops')
-s.std('buf_8', 'xclk', {'A': 'CLK', 'X': 'CLKB'}, note='13 clock pins')
-s.std('nor2b_1', 'xgate', {'A': 'PRE_HOLD', 'B_N': 'EN', 'Y': 'ENG'}, note='en refused while held')
-s.std('nor3_1', 'xrst', {'A': 'PRE_HOLD', 'B': 'DONER', 'C': 'DONEW', 'Y': 'RSTB'}, note='clears the access flop')
-s.std('dfrbp_1', 'xen', {'CLK': 'CLKB', 'D': 'ENG', 'RESET_B': 'RSTB', 'Q': 'ACT', 'Q_N': 'ACTN'})
-s.std('dfrbp_1', 'xwe', {'CLK': 'CLKB', 'D': 'WE', 'RESET_B': 'VDDP', 'Q': 'WEQ', 'Q_N': 'RDQ'})
+
+def flop(name, d, q, clock, clock_n, wp, wn, reset_n=None, reset=None, slave_gate='0.15u', delay_input=True):
+    # static master-slave flip-flop, both keepers clocked so that no node is ratioed
+    # two small inverters delay the pin, because the master's pmos closes only when the gated
+    # clock has risen, and at ss a rising pin 0.2 ns after the edge leaked into the master
+    master, master_b, slave = name + '_M', name + '_MB', name + '_S'
+    if delay_input:
+        s.inv(name + 'D0', d, name + '_DN', '0.15u', '0.15u')
+        s.inv(name + 'D1', name + '_DN', name + '_D', '0.15u', '0.15u')
+        d = name + '_D'
+    s.tgate(name + 'I', d, master, clock_n, clock)
+    if reset_n:
+        s.nand(name + 'F', [master, reset_n], master_b, '0.3u', '0.3u')
+    else:
+        s.inv(name + 'F', master, master_b, '0.3u', '0.15u')
+    s.clocked_inv(name + 'K', master_b, master, clock, clock_n)
+    s.tgate(name + 'O', master_b, slave, clock, clock_n, slave_gate)
+    if reset:
+        s.nor(name + 'Q', [slave, reset], q, wp, wn)
+    else:
+        s.inv(name + 'Q', slave, q, wp, wn)
+    s.clocked_inv(name + 'L', q, slave, clock_n, clock)
+    return slave
+
+
+s.title('clock and access enables')
+s.inv('CK', 'CLK', 'CLKN', '0.3u', '0.15u', note='the only node clocked in idle cycles')
+s.inv('ENI', 'EN', 'EN_B', '0.3u', '0.15u')
+s.inv('WEI', 'WE', 'WE_B', '0.3u', '0.15u')
+s.nor('AE', ['EN_B', 'PRE_HOLD'], 'ACCESS_ENABLE', '0.3u', '0.15u', note='refused while held')
+s.nor('WRE', ['EN_B', 'WE_B', 'PRE_HOLD'], 'WRITE_ENABLE', '0.45u', '0.15u')
+
+# the enables come from the pins through latches open while CLK is low, so they are
+# settled before the edge and cannot change while the gated clock is high
+s.title('clock gates')
+for gate, enable, load_p, load_n in (('A', 'ACCESS_ENABLE', '2u', '0.6u'), ('W', 'WRITE_ENABLE', '2.4u', '0.6u')):
+    latch = 'LATCH_' + gate
+    s.tgate('L%sI' % gate, enable, latch, 'CLKN', 'CLK')
+    s.inv('L%sF' % gate, latch, latch + '_B', '0.15u', '0.15u')
+    s.clocked_inv('L%sK' % gate, latch + '_B', latch, 'CLK', 'CLKN')
+    s.nand('G%s' % gate, ['CLK', latch], 'GCLK%s_N' % gate, '0.6u', '1.2u')
+    s.inv('G%sB' % gate, 'GCLK%s_N' % gate, 'GCLK' + gate, load_p, load_n)
+s.cpar('CWGA', 'GCLKA', 'VSS', '1f', note='clock wire')
+s.cpar('CWGW', 'GCLKW', 'VSS', '1.5f', note='clock wire')
+
+s.title('access flip-flop')
+access_n = flop('FACC', 'VDDP', 'ACT', 'GCLKA', 'GCLKA_N', '0.8u', '0.3u', reset_n='RSTB', reset='RST',
+                slave_gate='0.3u', delay_input=False)
+s.nor('RS', ['PRE_HOLD', 'END_READ_SHARP', 'END_WRITE'], 'RSTB', '0.45u', '0.15u', note='held in reset while held')
+s.inv('RSI', 'RSTB', 'RST', '0.3u', '0.15u')
+
+s.title('write and address flip-flops')
+read = flop('FWE', 'WE', 'WEQ', 'GCLKA', 'GCLKA_N', '0.3u', '0.15u')
 for k in range(3):
-    s.std('dfrbp_1', 'xa%d' % k, {'CLK': 'CLKB', 'D': 'A%d' % k, 'RESET_B': 'VDDP', 'Q': 'AQ%d' % k, 'Q_N': 'AQN%d' % k})
-for k in range(8):
-    s.std('dfrbp_1', 'xd%d' % k, {'CLK': 'CLKB', 'D': 'D%d' % k, 'RESET_B': 'VDDP', 'Q': 'DQ%d' % k, 'Q_N': 'DQN%d' % k})
+    flop('FA%d' % k, 'A%d' % k, 'AQ%d' % k, 'GCLKA', 'GCLKA_N', '0.6u', '0.3u')
 
+s.title('data flip-flops, clocked in writes only')
+for k in range(8):
+    flop('FD%d' % k, 'D%d' % k, 'DQ%d' % k, 'GCLKW', 'GCLKW_N', '0.6u', '0.3u')
+
+# two stages after ACT, so that the address and its complement settle before the tree opens
 s.title('wordline enable')
-s.std('nand2_2', 'xwl1', {'A': 'ACT', 'B': 'RSTB', 'Y': 'WLENB'}, note='stop ahead of the flop reset')
-s.std(P['wl_buf'], 'xwl2', {'A': 'WLENB', 'Y': 'WLEN'}, note='decoder and replica enables')
+s.nand('WLB', ['ACT', 'END_READ_B', 'WRITE4'], 'WLEN_B', '0.6u', '0.6u')
+s.inv('WL', 'WLEN_B', 'WLEN', '1.6u', '0.6u', note='decoder and replica enables')
 
-s.title('replica wordline')
-s.mos('p', 'MRPE', 'RENB', 'WLEN', 'VDDP', 'VDDP', '2u', note='as decoder enable')
-s.mos('n', 'MRNE', 'RENB', 'WLEN', 'VSS', 'VSS', '1.5u', note='as decoder enable')
-for k in range(7):
-    s.mos('n', 'MRL%d' % k, 'VSS', 'RENB', 'VSS', 'VSS', '0.5u', note='gate load of the other words')
-s.mos('p', 'MRPR', 'RT', 'RENB', 'VDDP', 'VDDP', '4u', note='as tree root')
-s.mos('p', 'MRP2', 'RT2', 'VSS', 'RT', 'VDDP', '3u', note='as tree, always on')
-s.mos('p', 'MRP1', 'RT1', 'VSS', 'RT2', 'VDDP', '3u', note='as tree, always on')
-s.mos('p', 'MRP0', 'RNOR', 'VSS', 'RT1', 'VDDP', '3u', note='as tree, always on')
-for k, node in enumerate(('RT', 'RT2', 'RT1')):
-    s.mos('p', 'MRS%d' % k, node, 'VDDP', node, 'VDDP', '3u', note='off sibling branch')
-s.mos('n', 'MRN0', 'RNOR', 'RENB', 'VSS', 'VSS', '0.5u', note='as nor enable')
-for k in range(1, 4):
-    s.mos('n', 'MRN%d' % k, 'RNOR', 'VSS', 'VSS', 'VSS', '0.5u', note='off literal, drain load')
-s.mos('p', 'MRPD', 'RWLB', 'RNOR', 'VDDP', 'VDDP', '1u', note='as driver')
-s.mos('n', 'MRND', 'RWLB', 'RNOR', 'VSS', 'VSS', '0.5u', note='as driver')
-s.mos('p', 'MRPW', 'RWL', 'RWLB', 'VDDP', 'VDDP', '3u', note='as driver')
-s.mos('n', 'MRNW', 'RWL', 'RWLB', 'VSS', 'VSS', '1.2u', note='as driver')
-for k in range(8):
-    s.mos('n', 'MRG%d' % k, 'VSS', 'RWL', 'VSS', 'VSS', '0.3u', note='0.35 fF access gate')
-s.mos('n', 'MRC', 'RWL', 'VSS', 'VSS', 'VSS', '1u', note='as clamp, off')
-s.cpar('CRWL', 'RWL', 'VSS', '3.75f', note='25 um of wordline')
+# the sense timing device's gate is most of the replica's load, about a third of a word's
+s.title('replica wordline on a quarter-size driver')
+s.inv('RE', 'WLEN', 'REPLICA_ENB', '0.25u', '0.15u')
+s.mos('p', 'MRR', 'REPLICA_T', 'REPLICA_ENB', 'VDDP', 'VDDP', '0.4u', note='tree root')
+s.mos('p', 'MRT2', 'REPLICA_T2', 'VSS', 'REPLICA_T', 'VDDP', '0.25u', note='tree, always on')
+s.mos('p', 'MRT1', 'REPLICA_T1', 'VSS', 'REPLICA_T2', 'VDDP', '0.2u')
+s.mos('p', 'MRT0', 'REPLICA_NOR', 'VSS', 'REPLICA_T1', 'VDDP', '0.15u')
+s.mos('n', 'MRN', 'REPLICA_NOR', 'REPLICA_ENB', 'VSS', 'VSS', '0.15u')
+s.inv('RD', 'REPLICA_NOR', 'REPLICA_WLB', '0.25u', '0.15u')
+s.inv('RW', 'REPLICA_WLB', 'RWL', '0.4u', '0.2u')
+s.cpar('CRWL', 'RWL', 'VSS', '0.8f', note='wire')
 
-s.title('replica low detect')
-s.mos('p', 'MDP', 'DETB', 'RWL', 'VDDP', 'VDDP', P['detp'], note='weak, trips low')
-s.mos('n', 'MDN', 'DETB', 'RWL', 'VSS', 'VSS', P['detn'], note='strong, trips low')
+s.title('precharge and write enable')
+s.inv('DET', 'RWL', 'RWL_LOW', '0.15u', '0.3u', note='trips with the replica low')
+s.nand('PA', [access_n, 'RWL_LOW'], 'PRE_OFF', '0.3u', '0.3u')
+s.inv('PB', 'PRE_OFF', 'PRE_OFF_B', '0.6u', '0.3u')
+s.inv('PD', 'PRE_OFF_B', 'PRE_N', '2u', '1u', note='30 fF of precharge gates')
+s.nor('WA', ['PRE_OFF_B', read], 'WRITE_ON', '0.3u', '0.15u', note='write flop settled by now')
+s.inv('WB', 'WRITE_ON', 'WRITE_ON_B', '0.45u', '0.3u')
+s.inv('WD', 'WRITE_ON_B', 'WEN', '1.6u', '0.8u', note='22 fF of write gates')
 
-s.title('precharge and write enables')
-s.std('nand3_1', 'xpre', {'A': 'ACTN', 'B': 'WLENB', 'C': 'DETB', 'Y': 'PREI'})
-s.std('buf_4', 'xpreb', {'A': 'PREI', 'X': 'PRE_N'}, note='24 fF of precharge gates')
-s.std('nand2_1', 'xwx', {'A': 'WLENB', 'B': 'DETB', 'Y': 'WX'})
-s.std('nand2_1', 'xwen', {'A': 'WEQ', 'B': 'WX', 'Y': 'WENB'})
-s.std('inv_4', 'xwenb', {'A': 'WENB', 'Y': 'WEN'}, note='16 fF of write gates')
+# the read stage is a cell on a small bitline: the access-sized device is gated by the replica
+# wordline over the read flop and a pull-down, so the sense enable follows the cell's read current
+s.title('read timing and sense enable')
+s.mos('p', 'MPS0', 'SENSE_BL', 'RWL', 'VDDP', 'VDDP', '0.15u')
+s.mos('p', 'MPS1', 'SENSE_BL', read, 'VDDP', 'VDDP', '0.15u')
+s.mos('n', 'MNS0', 'SENSE_BL', 'RWL', 'SENSE_A', 'VSS', '0.75u', LONG, note='five access devices')
+s.mos('n', 'MNS1', 'SENSE_A', read, 'SENSE_B', 'VSS', '1u', note='reads only')
+s.mos('n', 'MNS2', 'SENSE_B', 'VDDP', 'VSS', 'VSS', '1u', note='as pull-down')
+s.inv('S3', 'SENSE_BL', 'END_READ', '0.6u', '0.15u', note='trips early')
+s.inv('S4', 'END_READ', 'SENSE4', '1u', '0.5u')
+s.inv('SE', 'END_READ', 'END_READ_B', '0.3u', '0.3u')
+s.inv('SR', 'END_READ_B', 'END_READ_SHARP', '0.3u', '0.15u')
+s.inv('S5', 'SENSE4', 'SAE', '2u', '1u', note='38 fF of sense amplifiers')
 
-s.title('sense enable chain')
-s.std('nand2_1', 'xs0', {'A': 'RWL', 'B': 'RDQ', 'Y': 'S0'}, note='read gate at chain input')
-for k in range(P['sae_inv']):
-    s.std('inv_1', 'xs%d' % (k + 1), {'A': 'S%d' % k, 'Y': 'S%d' % (k + 1)})
-last = 'S%d' % P['sae_inv']
-prev = last
-for k in range(P['done_inv']):
-    nxt = 'DONER' if k == P['done_inv'] - 1 else 'R%d' % (k + 1)
-    s.std('inv_1', 'xr%d' % (k + 1), {'A': prev, 'Y': nxt})
-    prev = nxt
-s.std('buf_4', 'xsae', {'A': last, 'X': 'SAE'}, note='32 fF of sense amplifiers')
+# each write stage pulls down through one device twice as long as the access device, so the
+# pulse follows the cell's flip time over process, supply and temperature
+s.title('write end')
+s.nand('W0', ['RWL', 'WEQ'], 'WRITE0', '0.3u', '0.3u')
+s.inv('W1', 'WRITE0', 'WRITE1', '0.3u', '0.15u')
+previous = 'WRITE1'
+for stage in (2, 4):
+    node = 'WRITE%d' % stage
+    s.mos('p', 'MPW%d' % stage, node, previous, 'VDDP', 'VDDP', '0.15u')
+    s.mos('n', 'MNW%d' % stage, node, previous, 'VSS', 'VSS', '0.15u', WRITE_LENGTH, note='twice the access device')
+    following = 'WRITE%d' % (stage + 1)
+    s.inv('W%d' % (stage + 1), node, following, '0.3u', '0.15u')
+    previous = following
 
-s.title('write pulse')
-s.std('nand2_1', 'xw0', {'A': 'RWL', 'B': 'WEQ', 'Y': 'W0'})
-s.std('inv_1', 'xw1', {'A': 'W0', 'Y': 'W1'})
-prev = 'W1'
-for k, cell in enumerate(P['wdelay']):
-    nxt = 'DONEW' if k == len(P['wdelay']) - 1 else 'W%d' % (k + 2)
-    s.std(cell, 'xwd%d' % k, {'A': prev, 'X': nxt})
-    prev = nxt
+# the timing nodes fall slowly, so the reset of the access flip-flop is taken through two more
+# inverters; driven straight from them, the flip-flop's loop regenerated so slowly that the
+# access bench stopped with a time step too small at the end of a write
+s.inv('W6', 'WRITE5', 'WRITE6', '0.3u', '0.15u')
+s.inv('W7', 'WRITE6', 'END_WRITE', '0.3u', '0.15u')
 
 s.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'cadet_control.sch'), 'xschem/gen_control.py')

@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Types out xschem/cadet_decoder.sch. Run: python3 xschem/gen_decoder.py"""
 
-import sys
 import os
+import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from schematic_writer import Sch
+
+# pull-up tree widths from the root to the leaves
+ROOT_WIDTH = '1.5u'
+TREE_WIDTHS = {2: '1u', 1: '0.8u', 0: '0.6u'}
 
 s = Sch()
 ports = [('ipin', 'A0'), ('ipin', 'A1'), ('ipin', 'A2'), ('ipin', 'WLEN')] + \
@@ -12,41 +16,38 @@ ports = [('ipin', 'A0'), ('ipin', 'A1'), ('ipin', 'A2'), ('ipin', 'WLEN')] + \
 for k, (kind, net) in enumerate(ports):
     s.port(kind, net, -300, k * 40)
 s.y = len(ports) * 40 + 80
+s.ncols = 4
+s.pitch = (460, 160)
 
 s.title('address complements and enable')
 for k in range(3):
-    s.mos('p', 'MPA%d' % k, 'AN%d' % k, 'A%d' % k, 'VDDP', 'VDDP', '2u', note='drives 4 tree pmos and 4 nmos')
-    s.mos('n', 'MNA%d' % k, 'AN%d' % k, 'A%d' % k, 'VSS', 'VSS', '1u', note='half the pmos')
-s.mos('p', 'MPE', 'ENB', 'WLEN', 'VDDP', 'VDDP', '2u', note='ends the wordline pulse')
-s.mos('n', 'MNE', 'ENB', 'WLEN', 'VSS', 'VSS', '1.5u', note='fast fall opens the tree root')
+    s.inv('A%d' % k, 'A%d' % k, 'AN%d' % k, '0.3u', '0.15u')
+s.inv('E', 'WLEN', 'ENB', '1u', '0.5u', note='root gate and eight nor pull-downs')
 
 s.title('shared pull-up tree')
-s.mos('p', 'MPR', 'T', 'ENB', 'VDDP', 'VDDP', '4u', note='root, one path at a time')
+s.mos('p', 'MPR', 'T', 'ENB', 'VDDP', 'VDDP', ROOT_WIDTH, note='one path open at a time')
 for b2 in range(2):
-    lit2 = 'AN2' if b2 else 'A2'
-    n2 = 'T%d' % b2
-    s.mos('p', 'MPT%d' % b2, n2, lit2, 'T', 'VDDP', '3u', note='stack of four, wide')
+    node2 = 'T%d' % b2
+    s.mos('p', 'MPT%d' % b2, node2, 'AN2' if b2 else 'A2', 'T', 'VDDP', TREE_WIDTHS[2])
     for b1 in range(2):
-        lit1 = 'AN1' if b1 else 'A1'
-        n1 = 'T%d%d' % (b2, b1)
-        s.mos('p', 'MPT%d%d' % (b2, b1), n1, lit1, n2, 'VDDP', '3u', note='stack of four, wide')
+        node1 = 'T%d%d' % (b2, b1)
+        s.mos('p', 'MPT%d%d' % (b2, b1), node1, 'AN1' if b1 else 'A1', node2, 'VDDP', TREE_WIDTHS[1])
         for b0 in range(2):
-            lit0 = 'AN0' if b0 else 'A0'
             word = b2 * 4 + b1 * 2 + b0
-            s.mos('p', 'MPT%d%d%d' % (b2, b1, b0), 'NOR%d' % word, lit0, n1, 'VDDP', '3u', note='stack of four, wide')
+            s.mos('p', 'MPT%d%d%d' % (b2, b1, b0), 'NOR%d' % word, 'AN0' if b0 else 'A0', node1, 'VDDP',
+                  TREE_WIDTHS[0])
 
 s.title('nor pull-downs')
 for word in range(8):
-    lits = ['ENB'] + [('AN%d' if (word >> k) & 1 else 'A%d') % k for k in (2, 1, 0)]
-    for j, lit in enumerate(lits):
-        s.mos('n', 'MN%d%d' % (word, j), 'NOR%d' % word, lit, 'VSS', 'VSS', '0.5u',
-              note='holds low, small drain' if j else 'clears the word at pulse end')
+    literals = ['ENB'] + [('AN%d' if (word >> k) & 1 else 'A%d') % k for k in (2, 1, 0)]
+    for j, literal in enumerate(literals):
+        s.mos('n', 'MN%d%d' % (word, j), 'NOR%d' % word, literal, 'VSS', 'VSS', '0.3u' if j == 0 else '0.15u',
+              note='ends the word with the pulse' if j == 0 else None)
 
+# each wordline carries sixteen access gates of 0.15/1.5 um (about 30 fF) and 4 fF of wire
 s.title('wordline drivers')
 for word in range(8):
-    s.mos('p', 'MPD%d' % word, 'WLB%d' % word, 'NOR%d' % word, 'VDDP', 'VDDP', '1u', note='light load on nor node')
-    s.mos('n', 'MND%d' % word, 'WLB%d' % word, 'NOR%d' % word, 'VSS', 'VSS', '0.5u', note='light load on nor node')
-    s.mos('p', 'MPW%d' % word, 'WL%d' % word, 'WLB%d' % word, 'VDDP', 'VDDP', '3u', note='7 fF wordline, fast rise')
-    s.mos('n', 'MNW%d' % word, 'WL%d' % word, 'WLB%d' % word, 'VSS', 'VSS', '1.2u', note='fall sets the read swing')
+    s.inv('D%d' % word, 'NOR%d' % word, 'WLB%d' % word, '1u', '0.3u')
+    s.inv('W%d' % word, 'WLB%d' % word, 'WL%d' % word, '1.6u', '0.8u', note='34 fF wordline')
 
 s.write(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'cadet_decoder.sch'), 'xschem/gen_decoder.py')
