@@ -242,8 +242,10 @@ class Session:
             found = crossing(levels, self.decide(levels))
             if math.isinf(found):
                 edge = levels[-1] if found > 0 else levels[0]
+                # the next staircase keeps the old edge inside it, since a decision at exactly that level
+                # can read one way at the end of a staircase and the other way at the start of the next
                 step = COARSE if step >= GUIDED else GUIDED
-                center = edge + math.copysign((self.steps - 1) / 2 * step, found)
+                center = edge + math.copysign((self.steps - 1) / 4 * step, found)
                 continue
             if step <= FINE:
                 self.last_levels[code] = levels

@@ -6,7 +6,9 @@ CADET is a 64-bit SRAM hard macro, 8 words of 8 bits, for IHP SG13G2. Every devi
 Operation
 ---------
 
-The macro uses only the rising edge of CLK. Rising-edge flip-flops capture A, D, WE and EN, and EN is captured as low while PRE_HOLD is high. A captured access turns precharge off and starts a self-timed pulse that raises the addressed wordline. A write drives one bitline of every column low through the write driver for a fixed pulse. A read lets each cell discharge one bitline until the sense enable, which an inverter chain delays from the pulse, fires the sense amplifiers. The chain is gated at its input by the read captured at the edge, so a write never fires them. The wordline falls shortly after the sense enable, and precharge resumes when a replica of the wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
+The macro uses only the rising edge of CLK. The control's own static flip-flops capture A, WE and EN, and EN is captured as low while PRE_HOLD is high. The data flip-flops are clocked only in cycles that write, through a clock gate whose enable (EN and WE high, PRE_HOLD low) comes from the pins through a latch open while CLK is low. A captured access turns precharge off and starts a self-timed pulse that raises the addressed wordline through the decoder.
+
+A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does, and stays at least twice the cell's flip time at tt and ff. A read lets each cell discharge one bitline until the sense enable fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver and a cell-like timing stage, gated by the read captured at the edge, so a write never fires them. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier does not pull the bitlines down as it regenerates. The wordline falls about 0.25 ns after SAE, and precharge resumes when the replica wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
 
 Pins
 ----
@@ -28,6 +30,13 @@ PRE_HOLD            in     VDD      precharge held and accesses refused, from th
 
 The SPICE subcircuit cadet_macro names the trim pins TRIMc_3 to TRIMc_0.
 
+Power-up
+--------
+
+VDD may ramp from 0 V with RST_N held low. Reset puts the sequencer in its off state at the first rising edge of CLK, which turns the header off, sets the clamps and isolation and holds precharge, so the periphery's own flip-flops are held quiet whatever state they powered up in. The array powers up in no defined state, and a word must be written before it is read. Every whole-macro testbench starts this way: VDD ramps from 0 V in 3 ns with every node at 0 V, RST_N is low from time zero, and the first two clock edges come while it is low.
+
+CADET contains no feedback amplifier and no self-biased block. The sense amplifier is a clocked latch and the rest of the periphery is static logic, so no stability or start-up row applies.
+
 Power-mode sequencer
 --------------------
 
@@ -48,3 +57,11 @@ Trim
 ----
 
 The trim code is sign-magnitude. Offset is the amount by which BL must exceed BLB for the sense amplifier to read one, and a positive code (TRIM3 low) loads the side that cancels a positive offset. The code is chosen for each column at tt, 1.2 V and 27 C, and then held at every corner.
+
+Layout
+------
+
+One column is drawn by layout/cadet_column.tcl in Magic: eight bitcells under the kit's logic rules, the precharge, the write driver and the sense amplifier, which is a cell of its own. The column is 7.68 um wide and 114.1 um tall (876.4 um2), and the bitcell pitch is 7.4 by 3.05 um (22.6 um2). The sense amplifier takes 626.9 um2 of it, most of that in its trim MIMs. Its input pair and latch pairs are drawn as common-centroid or interdigitated pairs with dummies, and both trim banks are drawn alike. The array sits in n-wells on VDD, and the periphery in n-wells on VDDP.
+
+.. image:: column_layout.png
+   :width: 100%

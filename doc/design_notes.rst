@@ -57,6 +57,9 @@ Column load in the offset bench
 Source resistor mismatch
    The rppd source resistors of the offset bench drew their own mismatch and moved the offset by about 1.4 mV through kickback. They are placed with mm_ok=0, because they stand for the bench and not for the macro.
 
+Search stuck between two staircases
+   On the drawn sense amplifier, run ff sample 18 stopped with no crossing at code 6. The offset sat at the level where one staircase ended and the next began, the decision there read one way at the end of the first staircase and the other way at the start of the second, and each move jumped a whole staircase back. The next staircase now keeps the old edge inside it, a quarter of its width in.
+
 Memory between firings at ss
    At ss the integration nodes did not reset fully within a 1 ns gap, so each decision depended on the one before and the code search oscillated. The staircase steps are 2.5 ns apart, the first two firings are not measured, and the integration node reset devices are 0.8 um.
 
@@ -87,17 +90,38 @@ Sense amplifier energy, first attempt
 Control power, first attempt
    A control built from the project's own transistors was tried: thirteen static transmission-gate master-slave flip-flops with minimum clocked devices, a reset only on the access flip-flop, two small clock inverter pairs in place of the kit's buf_8, a replica wordline scaled to a quarter, and long-channel inverters in the delay chains. In the control block bench at tt the control and decoder took 52 uW in accesses (123 uW with kit flip-flops) and 6 uW idle (43 uW), and the whole access bench took 129.5 uW at tt against 199.6 uW. It was not taken into the macro, for three reasons met in the whole-macro runs. The macro's operating point failed at sf and ss, and no nodeset, node shunt or source stepping cured it at every corner. Started from 0 V instead (uic), the macro ran, but the co-simulated sequencer then never left its reset-less state in the wake bench, so the header stayed on and the power-down current read 6.9 uA at ff. And at ss, -40 C the access bench read 36 of 64 bits and the macro bench 108 of 192, a failure not yet diagnosed; the new flip-flops' hold margin against inputs that change 0.2 ns after the edge is the first suspect. The decoder alone takes 11.5 uW and the loads that the control drives about 15 uW, so the decoder is the next place to look as well.
 
+Hold at ss with own flip-flops
+   In the rebuilt control, words 1 to 6 of the back-to-back writes kept their power-up state at ss (56 of 80 bits in the access bench), because a pin that rose 0.2 ns after the edge passed the master's PMOS before the gated clock had risen. The data, address and WE pins now pass two small inverters ahead of their flip-flops, and the gated-clock drivers were widened. This was the cause of the first attempt's read errors at ss, -40 C.
+
+Floating node in the write-end stack
+   Two 0.15/1.5 um devices in series in each write-end stage left a floating node between them, and the tt access bench stopped with a time step too small. One 0.15/3 um device per stage replaced them, and the stage still slows as the cell's access device does.
+
+Slow reset of the access flip-flop
+   The read and write end signals came from slow timing nodes, so the access flip-flop's reset rose over about 0.3 ns, and ngspice stopped about 1.84 ns after a write edge. Both ends now pass two more inverters before the reset.
+
+Wordline fall after SAE
+   Ending a read through the flip-flop reset and a NOR left the wordline falling well after SAE. WLEN is now a NAND of the access flip-flop and the buffered ends, which takes one stage out of both its rise and fall. The wordline still falls about 0.25 ns after SAE at tt, through the decoder's stages, and a NAND of WLEN into each wordline driver gained nothing.
+
+Measures inside the power-up ramp
+   The first PRE_N and wordline crossings of the control's block bench fell inside the power-up ramp, so it read the precharge lead as -19 ns. Its edge measures now start after the ramp.
+
 Ratioed master keeper
    In that attempt's first flip-flop an always-on ratioed keeper in the master latch was fed through a two-PMOS NOR that could not overpower it. The enable sat at 0.75 V, no wordline fired and about 130 uW flowed. The master keeper was made clocked, and only the slave keeper ratioed against the flip-flop's own forward inverter.
 
+Power, second attempt
+   The rebuilt control (own static flip-flops with clocked keepers, clock gates that take EN, WE and PRE_HOLD from the pins through latches open while CLK is low, a write end through long NMOS stages, a quarter-size replica wordline) took the access bench to 126.6 uW at tt with the first-cut sense amplifier and column, but it lost writes at ss (hold, above). With the hold fix it took 128.7 uW. On the same bench the control with its drivers took 39.1 uW, the decoder 7.8 uW, the sense amplifiers 55.1 uW, the bitline restore 13.0 uW, the output latches 6.4 uW, the write drivers 1.1 uW and the rest on VDD 6.2 uW, measured with 0 V ammeters in each block's VDDP in a copy of the tt deck.
+
+Power, third attempt
+   The sense amplifier was rebuilt for energy (one divider per trim weight, a 4/0.36 um input pair, a 1/0.3 um latch, isolation of the inputs at SAE), which cut a firing from 154 to 73.6 fJ at the worst code at tt in its block bench, and the drawn column replaced the schematic one. The access bench then took 123.8 uW at tt against 100 uW. The control is still about twice its 18 uW line, because its clock gates, delay inverters on the pins and the PRE_N, SAE and WEN drivers switch every access, and the sense amplifiers' share is about 30 uW at 50 MHz of reads. The next steps are the control's drivers (A0 at the root of the decoder tree, smaller gated-clock drivers now that the pins are delayed, a narrower sense-timing device). After three recorded attempts the row stays open with its best figure.
+
 Write pulse shorter than the cell's write at ff
-   The control ends a write about 0.44 ns after the wordline rises at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there. The macro bench reads back 97 of 192 bits at ff and the access bench reads mostly zeros. In the own-transistor control attempt, two delay stages of 0.15/0.8 um in the write-end chain made the write wordline 1.08 ns wide at tt and 0.92 ns at ff, and the macro then read 192 bits at ff. Two more stages in that chain gave the same widths but left the whole macro without an operating point at tt. The kit flip-flop control keeps its 0.44 ns pulse until the control is rebuilt, and the row stays open.
+   The kit flip-flop control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there, and the macro bench read back 97 of 192 bits at ff. Logic delay speeds up at ff while the cell's long access device slows when hot, so no chain of logic cells tracks it. The rebuilt control ends a write through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the access device does. Its write wordline is 1.44 ns wide at tt (2.1 times a 0.68 ns flip) and 1.30 ns at ff (1.8 times 0.71 ns), and the macro bench reads all 192 bits at ff.
 
 Operating point of the whole macro
-   With the own-transistor control the whole macro's operating point failed at sf and then at ss (dynamic and true gmin stepping, source stepping, then the transient fallback), with singular-matrix warnings on the trim units' middle nets, on internal nodes of off stacks and on PSP's internal nodes. Nodesets on the flip-flops and the pulse loop did not cure it, and a shunt of 1 Tohm from every node to ground (option rshunt=1e12) cured one corner and not the next. With the kit flip-flop control the operating point converges at every corner.
+   With the own-transistor control the whole macro's operating point failed at sf and then at ss (dynamic and true gmin stepping, source stepping, then the transient fallback), with singular-matrix warnings on the trim units' middle nets, on internal nodes of off stacks and on PSP's internal nodes. Nodesets on the flip-flops and the pulse loop did not cure it, and a shunt of 1 Tohm from every node to ground (option rshunt=1e12) cured one corner and not the next. With the kit flip-flop control the operating point converges at every corner. The benches no longer look for one: VDD ramps from 0 V with every node at 0 V, which is how the macro starts in use, and the own flip-flops are held quiet by PRE_HOLD until the sequencer releases it.
 
 Co-simulation from a zero start
-   Started with uic, the d_cosim sequencer in the wake bench kept all its outputs but one at their initial 0, so the header was on through the off cycles. The same deck from an operating point gives HDR_N[0] high from the first clock edge and 0.90 uA at ff. The benches with the sequencer therefore start from an operating point.
+   Started with uic, the d_cosim sequencer in the wake bench of the first cut kept all its outputs but one at their initial 0, so the header was on through the off cycles. RST_N then came from a launch flip-flop, which ramped up in whatever state it took. RST_N now comes from a kit buffer and is low from time zero, and the sequencer's reset branch acts at the first rising edge of CLK while RST_N is low. Every whole-macro bench now starts from a power-up ramp with uic, and the wake bench at tt read 0.013 uA in power-down with the header off.
 
 Layout
 ------
@@ -125,6 +149,9 @@ Unequal input wiring
 
 Benches and measures
 --------------------
+
+Planted trim fault that moved nothing
+   The first trim-sign fault swapped the steering in the sense amplifier's schematic only. The macro configuration simulates the drawn sense amplifier, so the trim-step row did not move and the fault was not caught. A designer who swaps the steering in the schematic carries it into the drawing, so the planted fault now swaps it in both, where LVS still matches and the trim-step row reads -3.78 mV.
 
 Trip point taken during a write
    The cell-margin bench first took each inverter's trip point as the value of one storage node when the other crossed VDD/2 during a write. The node pulled by the bitline is already near 0 V by then (-84 mV at tt), because the far node rises slowly through its long pull-up, so the estimate was meaningless. The trip point is now found on a copy of the cell's inverter, drawn without mismatch and swept slowly in the same run, so only the cell's own read excursions carry mismatch. A dc sweep in the same deck was tried first, but its measures cannot enter the transient's.

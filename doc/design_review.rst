@@ -19,42 +19,42 @@ Findings
      - high
      - An access accepted at the edge that samples PD high was cut: the clamps and precharge hold rose during its wordline and isolation forced Q low before its data arrived.
      - The sequencer lowers READY at m, raises CLAMP and PRE_HOLD at the falling edge after m, ISO at m+1 and the header at m+2 (rtl/cadet_sequencer.sv).
-     - Read case: the macro bench accepts its last inverse read at m, and that read's eight bits count in bits_correct at every corner. Write case: the entry_write bench writes 0x3C over 0xC3 at m and reads it after wake, as the project's own row entry_write at ss and sf. The sequencer bench's assertion that CLAMP and PRE_HOLD never rise during an accepted access is open, because that bench is not built yet. In the last CI run the macro bench read all 192 bits at tt, ss, sf and fs and 97 at ff, where writes fail for another cause (Design notes, write pulse). The entry_write row met 16 of 16 bits at ss and sf.
+     - Read case: the macro bench accepts its last inverse read at m, and that read's eight bits count in bits_correct at every corner. Write case: the entry_write bench writes 0x3C over 0xC3 at m and reads it after wake, as the project's own row entry_write at ss and sf. The sequencer bench's assertion that CLAMP and PRE_HOLD never rise during an accepted access is open, because that bench is not built yet. In the last CI run the macro bench read all 192 bits at every corner, and the entry_write row met 16 of 16 bits at ss and sf.
    * - R2
      - high
      - Latches transparent while CLK was low let a new word's data reach the old wordline, and a chain gated at its output fired the sense amplifiers in a write.
      - Rising-edge flip-flops capture every input, the pulse, WEN and SAE are self-timed from the edge, precharge resumes from a replica of the wordline fall, and the SAE chain is gated at its input by the captured read (cadet_control).
-     - The access bench writes words 0 to 7 back to back with alternating data, inputs launched about 0.2 ns after the edge, and reads them back at every corner as the project's own row access_data. The block bench of the control checks that SAE stays low in writes and no unselected wordline exceeds 0.3 V at tt, ss and ff. The sweep of the input launch time over the cycle has not been run. In the last CI run access_data read 64 of 64 bits at tt, ss (both temperatures), sf and fs, and 27 at ff, where writes fail as above.
+     - The access bench writes words 0 to 7 back to back with alternating data, inputs launched about 0.2 ns after the edge, and reads them back at every corner as the project's own row access_data. The block bench of the control checks that SAE stays low in writes and prints the highest unselected wordline (0.05 mV at tt, 0.08 mV at ff). The sweep of the input launch time over the cycle has not been run. In the last CI run access_data read 80 of 80 bits at every corner and at ss at both temperatures.
    * - R3
      - high
      - One minimum MIM on 30 fF gave a trim step near 14 mV, and a sample trimmed at tt missed 12 mV at ff.
-     - Each trim unit is a divider of a minimum MIM over four times its size, switched at the middle net, so a unit moves about 0.2 Ca. The input pair is 5.5/0.27 um.
-     - The offset command prints the step per code (step_mv) for every sample. In the last CI run the step per code was 3.5 to 3.6 mV a code at tt over the 20 samples. All 15 codes were swept at tt for samples 1 to 3 outside CI (make trim-sweep, schematic): the offset fell monotonically from code -7 to +7 in every sample, by 3.3 to 4.0 mV a code.
+     - Each trim weight is one divider of a minimum MIM (Ca) over a larger MIM, switched at the middle net, with lower MIMs of 9, 4 and 1.5 Ca for weights 1, 2 and 4. The input pair is 4/0.36 um.
+     - The offset command prints the step per code (step_mv) for every sample, and the trim_step row judges the step from codes +3 and -3 at tt. In the last CI run, on the drawn sense amplifier, the step from code 0 to the full code was 2.6 to 2.9 mV a code over the 20 samples at tt and the trim_step row read 3.80 mV. All 15 codes were swept at tt for samples 1 and 2 on the schematic while designing: the offset fell monotonically from code -7 to +7, with steps alternating between 3.0 and 4.7 mV because bit 0 is weaker than a binary weight.
    * - R4
      - high
      - With the wordline high for the whole high phase every read emptied its bitline, and the sense amplifier budget counted only two of its four nodes.
-     - The wordline falls about 0.2 ns after SAE at tt, taken from the SAE chain, and the budget counts all four nodes and the worst trim code.
-     - The access bench prints power_uw and bitline_swing_mv at tt, and the sense amplifier block bench prints the energy of one firing. In the last CI run the access bench gave 199.6 uW at tt against 100 uW, a miss that stays open, with a bitline swing of 949 mV at the wordline fall against the planned 0.2 to 0.4 V, because the wordline falls about 0.45 ns after SAE. The sense amplifier block bench gave 162 fJ a firing at code 0 and 170 fJ at the worst code at tt, about 68 uW for eight amplifiers against the 40 uW of the budget.
+     - WLEN falls with the read end, and the wordline falls about 0.25 ns after SAE at tt. The sense amplifier's inputs are isolated at SAE (R15), and the budget counts all four nodes and the worst trim code.
+     - The access bench prints power_uw and bitline_swing_mv at tt, and the sense amplifier block bench prints the energy of one firing. In the last CI run the access bench gave 123.8 uW at tt against 100 uW, a miss that stays open (R9), with a lowest bitline 461 mV below VDD against the planned 0.2 to 0.4 V. The sense amplifier block bench gave 73.6 fJ a firing at the worst code at tt on the schematic.
    * - R5
      - high
      - PD launched from a flip-flop falls 9.7 ns before edge n, and READY two edges later put the first access past 40 ns.
      - Segment 0 turns on at n, segment 1 at the falling edge after n, and CLAMP, ISO, PRE_HOLD fall with READY rising at n+1, so the first access is accepted at n+2.
-     - The wake bench releases reset with PD high, waits three cycles, launches PD from a kit flip-flop and counts wake_ns from the fall of PD. Its read request is raised before PD falls and held until it is accepted (S2). In the last CI run wake_ns was 32.2 ns at ss at both -40 and 105 C, against 40 ns.
+     - The wake bench releases reset with PD high, waits three cycles, launches PD from a kit flip-flop and counts wake_ns from the fall of PD. Its read request is raised before PD falls and held until it is accepted (S2). In the last CI run wake_ns was 32.3 ns at ss at both -40 and 105 C, against 40 ns.
    * - R6
      - medium
      - A tt code search and a corner measurement in two ngspice processes paired a code with another sample's offset.
      - One ngspice session per corner and sample reaches tt by alterparam of the kit's process parameters, temperature and supply, and fails unless a last tt measurement repeats the search residual within 0.1 mV.
-     - The offset command over 20 samples at every corner. In the last CI run every one of the 100 offset runs (20 samples at five corners) repeated its tt search residual within 0.1 mV, since the command fails otherwise.
+     - The offset command over 20 samples at every corner, since the command fails unless the repeat agrees. In the CI run before the last one, run ff sample 18 stopped with no crossing: two staircases that met at one level read it one way at the end of the first and the other way at the start of the second, and the search moved back and forth between them. The next staircase now keeps the old edge inside it.
    * - R7
      - medium
      - VDDP hardly fell in 200 ns of power-down, so no bench woke from an empty rail, and the output latch powered up in an unknown state.
      - An NMOS on VDD gated by HDR_N[0] empties VDDP while segment 0 is off, and the output latch is cleared while ISO is high (S1), so Q stays low until the first read.
-     - The macro bench prints vddp_pd_end_mv at every corner, and the wake bench prints q_idle_mv, the highest Q from before ISO falls until the first read. In the last CI run vddp_pd_end_mv stayed below 0.3 mV at every corner, and q_idle_mv below 2 mV. The wake bench was run once at sf and fs outside CI (make wake-crossings, schematic): wake_ns 31.7 ns at both, q_idle_mv 1.2 and 1.1 mV, so Q stayed low from ISO release until the first read.
+     - The macro bench prints vddp_pd_end_mv at every corner, and the wake bench prints q_idle_mv, the highest Q from before ISO falls until the first read. In the last CI run vddp_pd_end_mv stayed below 0.2 mV at every corner, and q_idle_mv below 2 mV. The wake bench was run once at sf and fs outside CI (make wake-crossings, schematic): wake_ns 31.7 ns at both, q_idle_mv 1.2 and 1.1 mV, so Q stayed low from ISO release until the first read.
    * - R8
      - medium
      - Offset by bisection and the other benches came to about 25 minutes of CI on 8 cores.
      - The offset command takes one transient per offset, a staircase that fires the amplifier at each step.
-     - The whole .ci/run in a clean clone on 8 cores took 1545 s, of which signoff run about 1540 s. The longest runs, from ngspice's elapsed time with eight runs at once: macro 914 to 1023 s a corner (five corners), access 408 to 558 s (seven runs), entry_write 215 to 224 s (two), wake 90 to 107 s (three), and 100 offset runs, each about 20 s of CPU when timed alone while designing. The macro bench is over its 10 minute budget and the access bench over its 3 minutes, so the critical path is the macro bench. No planted fault is built yet, so none was timed.
+     - The whole .ci/run in a clean clone on 8 cores took about 38 minutes, of which the macro configuration's spec check 2089 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 3993 s over five corners (783 to 832 s a run), access 3064 s over seven runs (397 to 457 s), wake 708 s over three, entry_write 447 s over two, cell margins 1765 s over 120 runs (about 15 s a run), offset about 6700 s over 100 runs (about 65 s a run), about 4.7 CPU-hours in all. The drawn column's configuration took about 1.6 CPU-minutes, and the fault trim_sign one trim-step run. The macro bench is over its 10 minute line, the access bench over its 4, the offset command over its 20 s (its eight bitcells on each bitline take about 40 % of each transient) and the cell-margin bench over its 5 s, so CI is over its 3 CPU-hour line and stays open.
    * - S1
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
@@ -65,5 +65,61 @@ Findings
      - A read requested by a flip-flop that samples READY is captured one edge late, at n+3, which puts wake-up past 40 ns.
      - The datasheet states that a request may wait for READY. The wake bench raises EN and the address before PD falls and drops them once READY is seen high, so the read is accepted at n+2.
      - The wake bench. The wake bench meets wake_up at ss at both temperatures (R5).
+
+   * - R9
+     - high
+     - Average power 199.6 uW at tt against 100 uW: thirteen kit flip-flops, control and decoder 123 uW in accesses, the sense amplifiers 170 fJ a firing, and a read swing of 0.95 V.
+     - The control is rebuilt from own static flip-flops, with the data flip-flops clocked only in writes through a gate enabled from the pins. The sense amplifier takes one divider per trim weight, a smaller latch and isolated inputs, 73.6 fJ a firing at the worst code at tt in its block bench. Each attempt is recorded in the design notes (Power).
+     - The access bench's power_uw at tt. In the last CI run: 123.8 uW, a miss that stays open after three recorded attempts. The control's block bench prints its energy a cycle (383 fJ a write, 310 fJ a read, 28.5 fJ idle at tt) and the sense amplifier's prints its energy a firing.
+   * - R10
+     - high
+     - Writes failed at ff because kit delay cells ended the write pulse before the cell flipped.
+     - The write end runs through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the cell's access device does (cadet_control).
+     - The cell-margin bench (margins) with 20 mismatch samples at every corner and at ff with 1.08 V, rows cell_write_margin, cell_write_ratio and cell_write_ratio_low_supply. In the last CI run: the write margin was at least 0.63 ns and the write wordline at least 2.16 times the cell's flip time over 100 runs (worst at ff, sample 4), and at least 2.58 times at ff with 1.08 V. The macro bench read 192 of 192 bits at ff.
+   * - R11
+     - medium
+     - No bench measured the cell's margins with mismatch.
+     - The cell-margin bench runs one cell of word 0 with the control, decoder and its column's periphery, written both ways and read, with the other cells and columns as kit capacitors. The trip point is that of the cell's inverter on a copy without mismatch, swept in the same run.
+     - Row cell_read_disturb, 20 samples at every corner. In the last CI run: at least 382 mV over 100 runs (worst at fs, sample 2).
+   * - R12
+     - medium
+     - With own flip-flops the whole macro found no operating point, and a start from zero left the co-simulated sequencer's outputs at their initial values.
+     - Every whole-macro bench starts from a power-up ramp of VDD with uic, RST_N from a buffer that is low from time zero, and the sequencer's reset acting at the first clock edge while RST_N is low. PRE_HOLD holds the control quiet until the sequencer releases it.
+     - The macro, access, wake and entry_write benches at their corners in the last CI run. The Icarus reset test from unknown state is not built yet and stands in the open items.
+   * - R13
+     - medium
+     - CI took 1545 s on 8 cores, about 3 CPU-hours, before the column, model, sequencer bench, flow and faults were added.
+     - Each planted fault is aimed at a row of one or two runs (trim_step at tt, the column's LVS). The benches were not yet shortened to their CPU lines.
+     - The CPU time of each bench from the last CI run, under R8. The last CI run took about 4.7 CPU-hours and 38 minutes on 8 cores, over the 3 CPU-hour line (R8 has the split), so it stays open.
+   * - R14
+     - low
+     - The decoder's drivers were sized for a 7 fF wordline.
+     - The wordline drivers are sized for 34 fF. The extracted column puts 2.7 fF of wire and 4.8 fF in all on a wordline per column at tt, about 38 fF for eight columns. The replica wordline carries about a third of a word's load, mostly the sense-timing device's gate, with a quarter-size driver.
+     - The column configuration's column_read bench and the control's block bench.
+   * - R15
+     - high
+     - Firing the sense amplifier pulled both bitlines down, so every read cost nearly a write's bitline energy and the cell's high node dipped.
+     - PMOS pass devices between the bitlines and the input gates turn off through two skewed inverters after SAE. The offset bench's bitlines carry the column's own eight cells, precharge and write driver.
+     - The access bench prints the lowest high-side bitline (bitline_high_min_mv) and the swing (bitline_swing_mv, row read_swing at tt). In the last CI run: the swing was 461 mV at tt against 400 mV, which stays open, and the high-side bitline stayed above 0.94 V at every corner (1.05 V at tt) against 0.59 V in the first cut. The cell-margin bench's read disturb includes the high node's dip.
+   * - R16
+     - high
+     - A clock gate enabled from a captured write races its own flip-flops, and an SAE chain fed from CLK would fire in a write after a read.
+     - The data flip-flops' clock gate takes EN, WE and PRE_HOLD from the pins through a latch open while CLK is low. The pins pass two small inverters before their flip-flops for hold. The SAE chain starts from the replica wordline.
+     - The access bench adds a read after a read and counts write cycles in which SAE rose or Q moved (row quiet_writes, every corner). In the last CI run: 0 at every corner. Hold at ff is shown by access_data at ff, with inputs launched about 0.2 ns after the edge.
+   * - R17
+     - medium
+     - A wake bench started from a ramp would read a word that no write set.
+     - After power-up the wake bench wakes once, writes 0xFF to word 0 and 0x00 to word 1, powers down for ten cycles, takes pd_current_ua over the last three and measures the next wake.
+     - The wake bench at its corners. In the last CI run: wake_ns 32.3 ns at ss at 105 C and 32.3 ns at -40 C, pd_current_ua 0.72 uA at ff with VDDP at 0.25 mV.
+   * - R18
+     - medium
+     - The CPU lines of the revised plan did not sum to less than 3 CPU-hours.
+     - One table of CPU lines in the plan, and benches held to them where the design allowed.
+     - See R8 and R13.
+   * - R19
+     - medium
+     - Decoder, wordline and a full-load replica wordline would take 13 to 15 uW against 6 uW.
+     - The replica wordline's driver is a quarter of a wordline driver, and decoder, wordline and replica share one line of 9 uW.
+     - The decoder's block-bench energy, 85 fJ a write and 80 fJ a read at tt, about 8 uW at 100 MHz; measured in the access bench as 7.8 uW with an ammeter in the decoder's supply.
 
 One reviewer read the trim_range row as judged at every corner. A row with samples and no corners is judged at the typical corner only, so the row stands as written.
