@@ -150,6 +150,9 @@ Unequal input wiring
 Benches and measures
 --------------------
 
+Wake bench stopped at ff with wcs passives
+   At the crossing of ff, 1.32 V and 105 C with wcs capacitors and resistors, the wake bench stopped at 76.5 ns, during the write of word 1 after the first wake, with a time step too small. The same bench runs at ff with bcs passives and at the other crossings. The cause has not been found, and the case stays open.
+
 Planted trim fault that moved nothing
    The first trim-sign fault swapped the steering in the sense amplifier's schematic only. The macro configuration simulates the drawn sense amplifier, so the trim-step row did not move and the fault was not caught. A designer who swaps the steering in the schematic carries it into the drawing, so the planted fault now swaps it in both, where LVS still matches and the trim-step row reads -3.78 mV.
 

@@ -122,4 +122,47 @@ Findings
      - The replica wordline's driver is a quarter of a wordline driver, and decoder, wordline and replica share one line of 9 uW.
      - The decoder's block-bench energy, 85 fJ a write and 80 fJ a read at tt, about 8 uW at 100 MHz; measured in the access bench as 7.8 uW with an ammeter in the decoder's supply.
 
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at the crossings (make crossings, benches/crossings.toml, schematic, nominal devices): ss_cold (ss, 1.08 V, -40 C), ff_hot_low (ff, 1.08 V, 105 C, bcs passives), ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 105 C, wcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 21 21 21 23
+
+   * - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - column (write, split)
+     - write 434 ps, split 306 mV
+     - write 535 ps, split 350 mV
+     - write 430 ps, split 333 mV
+     - write 490 ps, split 463 mV
+   * - control (write wordline, SAE to wordline fall, data wrong)
+     - 1.95 ns, 405 ps, 0
+     - 1.65 ns, 264 ps, 0
+     - 1.95 ns, 412 ps, 0
+     - 1.31 ns, 184 ps, 0
+   * - sense amplifier (split, slowest decision, energy)
+     - 117 mV, 397 ps, 57 fJ
+     - 135 mV, 262 ps, 62 fJ
+     - 127 mV, 389 ps, 56 fJ
+     - 197 mV, 197 ps, 99 fJ
+   * - cell margins (write ratio, read disturb)
+     - 3.78, 466 mV
+     - 2.72, 382 mV
+     - 3.84, 464 mV
+     - 2.29, 428 mV
+   * - wake (wake_ns, pd_current_ua)
+     - 32.1 ns, 0.006 uA
+     - 31.3 ns, 0.62 uA
+     - 32.0 ns, 0.006 uA
+     - stopped
+
+Every block worked at every crossing but one. The wake bench at ff_wcs stopped at 76.5 ns, during the write of word 1, with a time step too small. It has not been mended or explained yet, so it stands in the open items (crossing_wake_ff_wcs). The sense amplifier's slowest decision at the cold crossings (397 ps) is over the 0.3 ns budget line, as at ss.
+
 One reviewer read the trim_range row as judged at every corner. A row with samples and no corners is judged at the typical corner only, so the row stands as written.
