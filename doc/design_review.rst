@@ -44,7 +44,7 @@ Findings
      - medium
      - A tt code search and a corner measurement in two ngspice processes paired a code with another sample's offset.
      - One ngspice session per corner and sample reaches tt by alterparam of the kit's process parameters, temperature and supply, and fails unless a last tt measurement repeats the search residual within 0.1 mV.
-     - The offset command over 20 samples at every corner, since the command fails unless the repeat agrees. In the CI run before the last one, run ff sample 18 stopped with no crossing: two staircases that met at one level read it one way at the end of the first and the other way at the start of the second, and the search moved back and forth between them. The next staircase now keeps the old edge inside it.
+     - The offset command over 20 samples at every corner, since the command fails unless the repeat agrees. In the last CI run all 100 runs passed. In the CI run before the last one, run ff sample 18 stopped with no crossing: two staircases that met at one level read it one way at the end of the first and the other way at the start of the second, and the search moved back and forth between them. The next staircase now keeps the old edge inside it.
    * - R7
      - medium
      - VDDP hardly fell in 200 ns of power-down, so no bench woke from an empty rail, and the output latch powered up in an unknown state.
@@ -54,7 +54,7 @@ Findings
      - medium
      - Offset by bisection and the other benches came to about 25 minutes of CI on 8 cores.
      - The offset command takes one transient per offset, a staircase that fires the amplifier at each step.
-     - The whole .ci/run in a clean clone on 8 cores took about 38 minutes, of which the macro configuration's spec check 2089 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 3993 s over five corners (783 to 832 s a run), access 3064 s over seven runs (397 to 457 s), wake 708 s over three, entry_write 447 s over two, cell margins 1765 s over 120 runs (about 15 s a run), offset about 6700 s over 100 runs (about 65 s a run), about 4.7 CPU-hours in all. The drawn column's configuration took about 1.6 CPU-minutes, and the fault trim_sign one trim-step run. The macro bench is over its 10 minute line, the access bench over its 4, the offset command over its 20 s (its eight bitcells on each bitline take about 40 % of each transient) and the cell-margin bench over its 5 s, so CI is over its 3 CPU-hour line and stays open.
+     - The whole .ci/run in a clean clone on 8 cores with an empty HOME took 2111 s, of which the macro configuration's spec check 2042 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 4468 s over five corners (about 15 minutes a run), access 3400 s over seven runs (about 8 minutes), wake 648 s over three, entry_write 382 s over two, cell margins 1655 s over 120 runs (about 14 s a run), offset 5690 s over 100 runs (about 57 s a run), trim step 20 s, about 4.5 CPU-hours in all. The drawn column's configuration took about 1.6 CPU-minutes, and the fault trim_sign 34 s. The macro bench is over its 10 minute line, the access bench over its 4, the offset command over its 20 s (its eight bitcells on each bitline take about 40 % of each transient) and the cell-margin bench over its 5 s, so CI is over its 3 CPU-hour line and stays open.
    * - S1
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
@@ -90,7 +90,7 @@ Findings
      - medium
      - CI took 1545 s on 8 cores, about 3 CPU-hours, before the column, model, sequencer bench, flow and faults were added.
      - Each planted fault is aimed at a row of one or two runs (trim_step at tt, the column's LVS). The benches were not yet shortened to their CPU lines.
-     - The CPU time of each bench from the last CI run, under R8. The last CI run took about 4.7 CPU-hours and 38 minutes on 8 cores, over the 3 CPU-hour line (R8 has the split), so it stays open.
+     - The CPU time of each bench from the last CI run, under R8. The last CI run took about 4.5 CPU-hours and 2111 s on 8 cores, over the 3 CPU-hour line (R8 has the split), so it stays open.
    * - R14
      - low
      - The decoder's drivers were sized for a 7 fF wordline.

@@ -22,30 +22,39 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml`, 1545 s on 8 cores), on the schematics with estimated wire loads. No layout is drawn yet, so none is extracted. Each figure is the worst over the corners that its row names.
+The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 2111 s on 8 cores with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. Each figure is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Bits read back, typical | at least 192 | 192 | tt | schematic | met |
-| Bits read back, every corner | at least 192 | 97 | ff (192 at tt, ss, sf, fs) | schematic | missed, open |
-| Read access | at most 3.0 ns | 2.43 ns | ss, -40 C (2.42 ns at 105 C) | schematic | met |
-| Bitline split at sense enable | at least 50 mV | 154 mV | ss, 105 C; no value at ff | schematic | open at ff |
-| Average power, 100 MHz | at most 100 uW | 199.6 uW | tt | schematic | missed, open |
-| Wake-up | at most 40 ns | 32.2 ns | ss, -40 C | schematic | met |
-| Wake-up, stretch | at most 20 ns | 32.2 ns | ss, -40 C | schematic | missed (stretch) |
-| Power-down current | at most 3 uA | 0.87 uA | ff | schematic | met |
-| Offset after trim, 20 samples | within 12 mV | -10.2 mV | ff, sample 2 | schematic | met |
-| Offset after trim, stretch | within 6 mV | -10.2 mV | ff, sample 2 | schematic | missed (stretch) |
-| Offset before trim, 20 samples | reported | -18.8 to 23.7 mV | tt | schematic | reported |
-| Trim reach beyond the offset | at least 0 mV | 1.85 mV | tt, sample 15 | schematic | met |
-| Access data (own row) | at least 64 bits | 27 | ff (64 elsewhere) | schematic | open at ff |
-| Write in the power-down request cycle (own row) | at least 16 bits | 16 | ss, sf | schematic | met |
+| Bits read back, typical | at least 192 | 192 | tt | extracted column | met |
+| Bits read back, every corner | at least 192 | 192 | every corner | extracted column | met |
+| Read access | at most 3.0 ns | 2.59 ns | ss, 105 C (2.49 ns at -40 C) | extracted column | met |
+| Bitline split at sense enable | at least 50 mV | 87.5 mV | sf | extracted column | met |
+| Average power, 100 MHz | at most 100 uW | 123.8 uW | tt | extracted column | missed, open after three attempts |
+| Wake-up | at most 40 ns | 32.3 ns | ss, 105 C (32.3 ns at -40 C) | extracted column | met |
+| Wake-up, stretch | at most 20 ns | 32.3 ns | ss | extracted column | missed (stretch) |
+| Power-down current | at most 3 uA | 0.72 uA | ff | extracted column | met |
+| Offset after trim, 20 samples | within 12 mV | 7.98 mV | ff, sample 12 (-5.84 mV at ss) | extracted sense amplifier | met |
+| Offset after trim, stretch | within 6 mV | 7.98 mV | ff, sample 12 | extracted sense amplifier | missed (stretch), met at tt |
+| Offset before trim, 20 samples | reported | -18.7 to 16.6 mV | tt | extracted sense amplifier | reported |
+| Trim reach beyond the offset | at least 0 mV | 0.33 mV | tt, sample 17 | extracted sense amplifier | met |
+| Column area | reported | 876.4 um2 | | layout | reported |
+| Access data (own row) | at least 80 bits | 80 | every corner | extracted column | met |
+| Write in the power-down request cycle (own row) | at least 16 bits | 16 | ss, sf | extracted column | met |
+| Quiet write cycles (own row) | 0 | 0 | every corner | extracted column | met |
+| Read swing (own row) | at most 400 mV | 461 mV | tt | extracted column | missed, open |
+| Trim step (own row) | 2.5 to 4 mV | 3.80 mV | tt | extracted sense amplifier | met |
+| Cell write margin (own row) | at least 0 ns | 0.63 ns | ff, sample 4 | schematic | met |
+| Write wordline over flip time (own row) | at least 1.5 | 2.16 | ff, sample 4 | schematic | met |
+| The same at ff, 1.08 V (own row) | at least 1.5 | 2.58 | ff, 1.08 V, sample 20 | schematic | met |
+| Cell read disturb (own row) | at least 0 mV | 382 mV | fs, sample 2 | schematic | met |
+| Column read delay (column configuration) | at most 400 ps | 289 ps | fs | extracted column | met |
 
-The trim step is 3.5 to 3.6 mV a code at tt over the 20 samples. The model, the sequencer's bench and reset test, its flow and the drawn column are not built yet, and stand in [signoff/pending](signoff/pending) with every miss above.
+The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign fault is caught by the trim-step row. The model, the sequencer's bench and reset test and its flow are not built yet, and stand in [signoff/pending](signoff/pending) with every miss above. CI is over its line of 3 CPU-hours (about 4.5), as the design review records under R8. The trim step per code at tt is 2.6 to 2.9 mV over the 20 samples on the drawn sense amplifier.
 
 ## Tools
 
-The project needs the machine's ngspice 45 (with OSDI and the Icarus bridge of d_cosim), xschem, Icarus Verilog, Python 3 with pytest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, [signoff/pending](signoff/pending).
+The project needs the machine's ngspice 45 (with OSDI and the Icarus bridge of d_cosim), xschem, Icarus Verilog, Magic, KLayout with its Python module (in `$PYTHON_EXE`), Python 3 with pytest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, [signoff/pending](signoff/pending).
 
 ## Use
 
@@ -57,7 +66,7 @@ All tests, the measurement tests and then `signoff run` on every configuration:
 
     make check
 
-`make blocks BLOCK=column CORNER=ss` runs one block bench (column, control, sense_amp) while designing. CI runs `.ci/run`, which checks the tools, builds everything from source and calls `make check`.
+`make blocks BLOCK=column CORNER=ss` runs one block bench (column, control, sense_amp) while designing. `make layout` draws the column into build/layout, `make layout-rules` measures LU.b and the wide-metal spacing on it, and `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives. CI runs `.ci/run`, which checks the tools, builds everything from source and calls `make check`.
 
 ## Layout of the sources
 
@@ -65,8 +74,10 @@ All tests, the measurement tests and then `signoff run` on every configuration:
 |---|---|
 | xschem/ | leaf cells, one schematic a cell; the sense amplifier, control, decoder and clamps are typed out by the gen_*.py scripts beside them |
 | spice/ | cadet_column and cadet_macro |
+| layout/ | the Magic Tcl script that draws the column, its sense amplifier as a cell of its own, and the plot script |
+| scripts/ | the measurement of LU.b and the wide-metal spacing rules on a GDS |
 | rtl/ | cadet_sequencer.sv |
-| benches/ | macro, access, wake and entry_write decks, the offset command, block benches, shared measures in meas/ and stimulus vectors with their generator in vectors/ |
-| tests/ | measurement tests (pytest) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| benches/ | macro, access, wake, entry_write, cell-margin and column-read decks, the offset and trim-step command, block benches and the crossings configuration, shared measures in meas/ and stimulus vectors with their generator in vectors/ |
+| tests/ | measurement tests (pytest) and the planted faults in faults/ |
+| signoff/ | the macro's configuration, the drawn column's configuration, the locked limits and the open items |
 | doc/ | datasheet, design review and design notes |
