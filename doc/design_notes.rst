@@ -43,7 +43,7 @@ Unskewed isolation delay
    Plain delay inverters turned the pass devices off about 60 ps after SAE, once the channel had formed, and the high bitline still fell 0.28 V at tt. Skewed inverters (a strong pull-down, then a strong pull-up) cut this to 0.19 V, at 16 ps more decision time at tt and 35 ps more at ss.
 
 Trim step with one divider per weight
-   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca give 3.6 to 3.8 mV. Bit 0 is weaker than a binary weight (about 3.2 mV against 3.9 mV), so the steps alternate between 3.0 and 4.7 mV, and the sweep stays monotonic.
+   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca give 3.6 to 3.8 mV on the schematic, and 2.6 to 2.9 mV on the drawn amplifier, whose integration nodes carry about 14 fF of wiring each. Bit 0 is weaker than a binary weight (about 3.2 mV against 3.9 mV), so the steps alternate between 3.0 and 4.7 mV, and the sweep stays monotonic.
 
 Energy window
    The block bench first integrated the supply current across the trim-code change, which read 16 fJ high on one firing. The windows now leave the change out.
