@@ -8,7 +8,7 @@ Operation
 
 The macro uses only the rising edge of CLK. The control's own static flip-flops capture A, WE and EN, and EN is captured as low while PRE_HOLD is high. The data flip-flops are clocked only in cycles that write, through a clock gate whose enable (EN and WE high, PRE_HOLD low) comes from the pins through a latch open while CLK is low. A captured access turns precharge off and starts a self-timed pulse that raises the addressed wordline through the decoder.
 
-A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does, and stays at least twice the cell's flip time at tt and ff. A read lets each cell discharge one bitline until the sense enable fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver and a cell-like timing stage, gated by the read captured at the edge, so a write never fires them. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier does not pull the bitlines down as it regenerates. The wordline falls about 0.25 ns after SAE, and precharge resumes when the replica wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
+A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does, and in the last CI run it stayed at least 2.16 times the cell's flip time at every corner and mismatch sample (cell-margin bench, schematic cell and control). A read lets each cell discharge one bitline until the sense enable fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver and a cell-like timing stage, gated by the read captured at the edge, so a write never fires them. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier does not pull the bitlines down as it regenerates. The wordline falls about 0.25 ns after SAE at tt (control block bench, schematic), and precharge resumes when the replica wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
 
 Pins
 ----
@@ -61,7 +61,7 @@ The trim code is sign-magnitude. Offset is the amount by which BL must exceed BL
 Layout
 ------
 
-One column is drawn by layout/cadet_column.tcl in Magic: eight bitcells under the kit's logic rules, the precharge, the write driver and the sense amplifier, which is a cell of its own. The column is 7.68 um wide and 114.1 um tall (876.4 um2), and the bitcell pitch is 7.4 by 3.05 um (22.6 um2). The sense amplifier takes 626.9 um2 of it, most of that in its trim MIMs. Its input pair and latch pairs are drawn as common-centroid or interdigitated pairs with dummies, and both trim banks are drawn alike. The array sits in n-wells on VDD, and the periphery in n-wells on VDDP.
+One column is drawn by layout/cadet_column.tcl in Magic: eight bitcells under the kit's logic rules, the precharge, the write driver and the sense amplifier, which is a cell of its own. Measured on the drawn layout (make layout, and cadet_column.area_um2 in the last CI run), the column is 7.68 um wide and 114.1 um tall (876.4 um2), and the bitcell pitch is 7.4 by 3.05 um (22.6 um2). The sense amplifier takes 626.9 um2 of it, most of that in its trim MIMs. Its input pair and latch pairs are drawn as common-centroid or interdigitated pairs with dummies, and both trim banks are drawn alike. The array sits in n-wells on VDD, and the periphery in n-wells on VDDP.
 
 .. image:: column_layout.png
    :width: 100%
