@@ -22,7 +22,7 @@ vclamp clamp hold 0
 viso iso hold 0
 vhold pre_hold hold 0
 
-.save v(clk) v(qcap0) v(qcap1) v(qcap2) v(qcap3) v(qcap4) v(qcap5) v(qcap6) v(qcap7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.sae) i(vmacro)
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.sae) i(vmacro)
 + v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7)
 + v(xmacro.xcol0.bl) v(xmacro.xcol0.blb) v(xmacro.xcol1.bl) v(xmacro.xcol1.blb) v(xmacro.xcol2.bl) v(xmacro.xcol2.blb)
 + v(xmacro.xcol3.bl) v(xmacro.xcol3.blb) v(xmacro.xcol4.bl) v(xmacro.xcol4.blb) v(xmacro.xcol5.bl) v(xmacro.xcol5.blb)

@@ -12,6 +12,6 @@ apower_source [rst_n_v pd_v] power_vectors
 apins_source [en_v we_v a0_v a1_v a2_v d0_v d1_v d2_v d3_v d4_v d5_v d6_v d7_v] pin_vectors
 .model pin_vectors d_source input_file="$ROOT/benches/vectors/macro_pins.vec"
 
-.save v(clk) v(qcap0) v(qcap1) v(qcap2) v(qcap3) v(qcap4) v(qcap5) v(qcap6) v(qcap7) v(xmacro.vddp)
+.save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.vddp)
 .tran 0.2n {t_stop} uic
 .end

@@ -8,9 +8,10 @@ vddp vddp 0 pwl(0 0 3n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 xclock_buffer clk clock_source vdd 0 sg13g2_buf_8
 
-* edges: t0 held, t1 write 0, t2 write 1, t3 read, t4 write 0, t5 read
-* each pin changes 0.2 ns after the edge before the one that samples it
-.param t0=5n t1=15n t2=25n t3=35n t4=45n t5=55n t_stop=65n
+* edges: t1 write 0, t2 write 1, t3 read, t4 write 0, t5 read
+* each pin changes 0.2 ns after the edge before the one that samples it; the first ones and the
+* precharge hold change at t0, once the supplies are up and before the first edge
+.param t0=3.8n t1=5n t2=15n t3=25n t4=35n t5=45n t_stop=50n
 ven en_source 0 pwl(0 0 {t0+0.15n} 0 {t0+0.25n} {vdd})
 vwe we_source 0 pwl(0 0 {t0+0.15n} 0 {t0+0.25n} {vdd} {t2+0.15n} {vdd} {t2+0.25n} 0
 + {t3+0.15n} 0 {t3+0.25n} {vdd} {t4+0.15n} {vdd} {t4+0.25n} 0)

@@ -21,7 +21,8 @@ COMMON_MODE_DROP = 0.025
 COARSE = 5e-3
 GUIDED = 1e-3
 FINE = 0.4e-3
-DESIGN_STEP = 3.7e-3
+# mean step per code out to code 7 at tt; the fine staircase around code 7 then lands without a move
+DESIGN_STEP = 2.95e-3
 STEP_CODE = 3
 MOVES = 6
 REPEAT_LIMIT = 0.1e-3

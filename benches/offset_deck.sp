@@ -17,15 +17,11 @@ vddp vddp 0 {vdd}
 vsae sae_in 0 pulse(0 {vdd} {tfirst-2*tperiod} 20p 20p 1n {tperiod})
 xsae sae sae_in vdd 0 sg13g2_buf_2
 
-* column on the bitlines, as in cadet_column, with its wordlines low, precharge off and write driver idle
-xcell0 0 bl blb vdd 0 cadet_bitcell
-xcell1 0 bl blb vdd 0 cadet_bitcell
-xcell2 0 bl blb vdd 0 cadet_bitcell
-xcell3 0 bl blb vdd 0 cadet_bitcell
-xcell4 0 bl blb vdd 0 cadet_bitcell
-xcell5 0 bl blb vdd 0 cadet_bitcell
-xcell6 0 bl blb vdd 0 cadet_bitcell
-xcell7 0 bl blb vdd 0 cadet_bitcell
+* column on the bitlines, as in cadet_column, with precharge off and write driver idle
+* the eight cells with their wordlines low load each bitline as 1.1 fF of access-device drain (AC run at tt, 1.2 V),
+* and a kit capacitor stands in for them since their 128 transistors took about 60 % of each transient
+xcells_bl bl 0 cparasitic c=1.1f
+xcells_blb blb 0 cparasitic c=1.1f
 xprecharge vddp bl blb vddp cadet_precharge
 xwrite 0 0 bl blb vddp 0 cadet_write_driver
 xwire_bl bl 0 cparasitic c=4.5f

@@ -40,7 +40,7 @@ xmacro clk en we a0 a1 a2 d0 d1 d2 d3 d4 d5 d6 d7
 + trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero
 + q0 q1 q2 q3 q4 q5 q6 q7 hdr_n0 hdr_n1 clamp iso pre_hold vdd_macro 0 cadet_macro
 
-* Q loads: 10 fF of wire and the capture flip-flop
+* Q loads: 10 fF of wire and the D pin of a kit flip-flop (1.4 fF in its typical Liberty)
 xwire_q0 q0 0 cparasitic c=10f
 xwire_q1 q1 0 cparasitic c=10f
 xwire_q2 q2 0 cparasitic c=10f
@@ -49,11 +49,11 @@ xwire_q4 q4 0 cparasitic c=10f
 xwire_q5 q5 0 cparasitic c=10f
 xwire_q6 q6 0 cparasitic c=10f
 xwire_q7 q7 0 cparasitic c=10f
-xcapture0 qcap0 clk q0 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture1 qcap1 clk q1 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture2 qcap2 clk q2 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture3 qcap3 clk q3 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture4 qcap4 clk q4 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture5 qcap5 clk q5 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture6 qcap6 clk q6 vdd vdd 0 sg13g2_dfrbpq_1
-xcapture7 qcap7 clk q7 vdd vdd 0 sg13g2_dfrbpq_1
+xd_pin0 q0 0 cparasitic c=1.4f
+xd_pin1 q1 0 cparasitic c=1.4f
+xd_pin2 q2 0 cparasitic c=1.4f
+xd_pin3 q3 0 cparasitic c=1.4f
+xd_pin4 q4 0 cparasitic c=1.4f
+xd_pin5 q5 0 cparasitic c=1.4f
+xd_pin6 q6 0 cparasitic c=1.4f
+xd_pin7 q7 0 cparasitic c=1.4f
