@@ -52,7 +52,10 @@ Offset bench
 ------------
 
 Column load in the offset bench
-   The offset bench now carries the column's own bitline load: eight bitcells with their wordlines low, the precharge off, an idle write driver and the wire. The eight bitcells take about 40 % of each transient, and a run takes 44 to 56 s. A 2 ns staircase period lost monotonic decisions at ss (no crossing on sample 8) and was not taken.
+   The offset bench carries the column's own bitline load: the eight cells with their wordlines low, the precharge off, an idle write driver and the wire. The sixteen bitcell instances (128 transistors) took about 60 % of each transient, and a run took 57 s in CI. An AC run of eight cells with their wordlines low gives 1.1 fF on each bitline at tt, so a kit capacitor of that value now stands in for them. With the cells moved to the end of the deck, so that the amplifier draws the same mismatch, sample 1 at tt read 20.4397 mV before trim and -0.2132 mV after, against 20.4380 and -0.2042 mV with the capacitors, and the run took 27 s against 67 s. Removing the cells changes the mismatch draw of every sample, so the offset figures since then are a new draw. A 2 ns staircase period lost monotonic decisions at ss (no crossing on sample 8), and again at tt on two of twenty samples with the capacitors, so the period stays 2.5 ns.
+
+Guess at code 7
+   The search guessed the offset at code 7 from a 3.7 mV step, while the mean step out to code 7 is about 2.95 mV at tt. The fine staircase then missed by up to 5 mV and took two more transients. With a 2.95 mV guess a tt run takes six or seven transients instead of eight to eleven.
 
 Source resistor mismatch
    The rppd source resistors of the offset bench drew their own mismatch and moved the offset by about 1.4 mV through kickback. They are placed with mm_ok=0, because they stand for the bench and not for the macro.
@@ -74,6 +77,9 @@ Hold race from gated clocks
 
 Read ended late
    Ending a read only through the reset of the access flip-flop put the wordline fall 0.55 ns after SAE at tt. WLEN is now gated by the reset term ahead of the flip-flop, so the wordline falls about 0.45 ns after SAE at tt.
+
+Slow fall of the gated clocks
+   The gated clocks fell through a 0.6 um NMOS and a 0.6 um NAND pull-up, about 0.25 ns at sf, so the masters of the data flip-flops opened while their slaves still passed. In CI a cell-margin run at sf (sample 7) stopped there with a time step too small, as all eight masters flipped, and the access bench at ss stopped the same way at 177.5 ns. Tighter tolerances passed both runs, but the fall itself was the fault. Both edges now have 1.2 um devices, and both runs pass.
 
 Operating point of a second decoder
    A second decoder on a ramped rail in the control bench made the operating point fail at ss, whether its rail was at 0 V or powered. That case was moved to a run of its own.
@@ -101,6 +107,9 @@ Slow reset of the access flip-flop
 
 Wordline fall after SAE
    Ending a read through the flip-flop reset and a NOR left the wordline falling well after SAE. WLEN is now a NAND of the access flip-flop and the buffered ends, which takes one stage out of both its rise and fall. The wordline still falls about 0.25 ns after SAE at tt, through the decoder's stages, and a NAND of WLEN into each wordline driver gained nothing.
+
+Bitline swing after SAE
+   In the access bench at tt the low bitline of a read fell to about 0.75 V (swing 458 to 466 mV against the 400 mV row) and the high one to 1.05 V. SAE rises over about 0.4 ns on its 8 tails, so the tails open from about 0.35 V on while the isolation devices turn off only when SAE passes about 0.8 V, and both bitlines fall about 0.2 V in that window. The wordline, which falls about 0.25 ns after SAE, adds the rest. Returning the precharge two stages after SAE (an AOI on PRE_OFF) gave 458 mV, because PRE_N fell only as the low bitline reached its minimum. A driver three times stronger for SAE gave 529 mV and cut the split at tt from 119 to 86 mV, because the tails then opened fully within the isolation delay. Both were dropped. The swing is set inside the sense amplifier by the isolation delay against its tail, so the next attempt belongs to the amplifier and its drawing. Isolating before the tail opens made the decision slow (Isolation at SAE itself), so that attempt needs a smaller input pair or a tail that opens more slowly, checked against the offset rows.
 
 Measures inside the power-up ramp
    The first PRE_N and wordline crossings of the control's block bench fell inside the power-up ramp, so it read the precharge lead as -19 ns. Its edge measures now start after the ramp.
@@ -179,6 +188,9 @@ Double clock edges in the co-simulated sequencer
 
 d_cosim output delay
    d_cosim delays its outputs by 1 ns unless told otherwise, which put the sequencer's outputs 1 ns after the clock. The model sets delay=0.2n, about a kit flip-flop's clock-to-output, and kit buffers drive the macro pins.
+
+CI time
+   The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns).
 
 Simulation time
    At reltol=1e-4 the access bench needed about 3,800 Newton iterations for 20 ns, about 2,600 PSP devices at about 20 ms an iteration, so the macro bench would have run for most of an hour. At ngspice's default reltol of 1e-3 with gear integration the same 20 ns took 790 iterations. The access pins are also launched from kit buffers instead of flip-flops, which removes about 360 devices; RST_N and PD still come from flip-flops.

@@ -59,7 +59,7 @@ Findings
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
      - The output latch is cleared by ISO, which rises at m+1 and stays high until n+1 (cadet_output).
-     - The macro bench's last inverse read is accepted at the edge that samples PD high and is captured at the next edge. In the last CI run that read's eight bits were among the 192 read correct at tt, ss, sf and fs.
+     - The macro bench's last inverse read is accepted at the edge that samples PD high and is read at the next edge, less a kit flip-flop's setup time. In the last CI run that read's eight bits were among the 192 read correct at tt, ss, sf and fs.
    * - S2
      - high
      - A read requested by a flip-flop that samples READY is captured one edge late, at n+3, which puts wake-up past 40 ns.

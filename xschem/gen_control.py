@@ -54,12 +54,14 @@ s.nor('WRE', ['EN_B', 'WE_B', 'PRE_HOLD'], 'WRITE_ENABLE', '0.45u', '0.15u')
 # the enables come from the pins through latches open while CLK is low, so they are
 # settled before the edge and cannot change while the gated clock is high
 s.title('clock gates')
-for gate, enable, load_p, load_n in (('A', 'ACCESS_ENABLE', '2u', '0.6u'), ('W', 'WRITE_ENABLE', '2.4u', '0.6u')):
+# the falling edge is as sharp as the rising one: on a slow fall the masters open while the
+# slaves still pass, and at sf a margin run stopped there with a time step too small
+for gate, enable, load_p, load_n in (('A', 'ACCESS_ENABLE', '2u', '1.2u'), ('W', 'WRITE_ENABLE', '2.4u', '1.2u')):
     latch = 'LATCH_' + gate
     s.tgate('L%sI' % gate, enable, latch, 'CLKN', 'CLK')
     s.inv('L%sF' % gate, latch, latch + '_B', '0.15u', '0.15u')
     s.clocked_inv('L%sK' % gate, latch + '_B', latch, 'CLK', 'CLKN')
-    s.nand('G%s' % gate, ['CLK', latch], 'GCLK%s_N' % gate, '0.6u', '1.2u')
+    s.nand('G%s' % gate, ['CLK', latch], 'GCLK%s_N' % gate, '1.2u', '1.2u')
     s.inv('G%sB' % gate, 'GCLK%s_N' % gate, 'GCLK' + gate, load_p, load_n)
 s.cpar('CWGA', 'GCLKA', 'VSS', '1f', note='clock wire')
 s.cpar('CWGW', 'GCLKW', 'VSS', '1.5f', note='clock wire')
