@@ -81,9 +81,10 @@ s.title('data flip-flops, clocked in writes only')
 for k in range(8):
     flop('FD%d' % k, 'D%d' % k, 'DQ%d' % k, 'GCLKW', 'GCLKW_N', '0.6u', '0.3u')
 
-# two stages after ACT, so that the address and its complement settle before the tree opens
+# two stages after ACT, so that the address and its complement settle before the tree opens;
+# the write end comes from two inverters after the slow timing node, which then drives no wide gate
 s.title('wordline enable')
-s.nand('WLB', ['ACT', 'END_READ_B', 'WRITE4'], 'WLEN_B', '0.6u', '0.6u')
+s.nand('WLB', ['ACT', 'END_READ_B', 'WRITE6'], 'WLEN_B', '0.6u', '0.6u')
 s.inv('WL', 'WLEN_B', 'WLEN', '1.6u', '0.6u', note='decoder and replica enables')
 
 # the sense timing device's gate is most of the replica's load, about a third of a word's
@@ -127,12 +128,13 @@ s.title('write end')
 s.nand('W0', ['RWL', 'WEQ'], 'WRITE0', '0.3u', '0.3u')
 s.inv('W1', 'WRITE0', 'WRITE1', '0.3u', '0.15u')
 previous = 'WRITE1'
-for stage in (2, 4):
+# the last stage's inverter is wide because its gate is the load that sets that stage's delay
+for stage, wp, wn in ((2, '0.3u', '0.15u'), (4, '1.2u', '0.45u')):
     node = 'WRITE%d' % stage
     s.mos('p', 'MPW%d' % stage, node, previous, 'VDDP', 'VDDP', '0.15u')
     s.mos('n', 'MNW%d' % stage, node, previous, 'VSS', 'VSS', '0.15u', WRITE_LENGTH, note='twice the access device')
     following = 'WRITE%d' % (stage + 1)
-    s.inv('W%d' % (stage + 1), node, following, '0.3u', '0.15u')
+    s.inv('W%d' % (stage + 1), node, following, wp, wn)
     previous = following
 
 # the timing nodes fall slowly, so the reset of the access flip-flop is taken through two more
