@@ -8,7 +8,7 @@ Operation
 
 The macro uses only the rising edge of CLK. The control's own static flip-flops capture A, WE and EN, and EN is captured as low while PRE_HOLD is high. The data flip-flops are clocked only in cycles that write, through a clock gate whose enable (EN and WE high, PRE_HOLD low) comes from the pins through a latch open while CLK is low. A captured access turns precharge off and starts a self-timed pulse that raises the addressed wordline through the decoder.
 
-A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does, and in the last CI run it stayed at least 2.16 times the cell's flip time at every corner and mismatch sample (cell-margin bench, schematic cell and control). A read lets each cell discharge one bitline until the sense enable fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver and a cell-like timing stage, gated by the read captured at the edge, so a write never fires them. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier draws only the first part of its input pair's charge from the bitlines. Both bitlines still fall about 0.2 V while SAE rises, and the lowest bitline of a read is about 0.46 V below VDD at tt (access bench). The wordline falls about 0.25 ns after SAE at tt (control block bench, schematic), and precharge resumes when the replica wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
+A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does, and in the last CI run it stayed at least 2.15 times the cell's flip time at every corner and mismatch sample (cell-margin bench, schematic cell and control). A read lets each cell discharge one bitline until the sense enable fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver and a cell-like timing stage, gated by the read captured at the edge, so a write never fires them. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier draws only the first part of its input pair's charge from the bitlines. Both bitlines still fall about 0.2 V while SAE rises, and the lowest bitline of a read is about 0.46 V below VDD at tt (access bench). The wordline falls about 0.25 ns after SAE at tt (control block bench, schematic), and precharge resumes when the replica wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
 
 Pins
 ----

@@ -163,7 +163,7 @@ Benches and measures
 --------------------
 
 Wake bench stopped at ff with wcs passives
-   At the crossing of ff, 1.32 V and 105 C with wcs capacitors and resistors, the wake bench stopped at 76.5 ns, during the write of word 1 after the first wake, with a time step too small. The same bench runs at ff with bcs passives and at the other crossings. The cause has not been found, and the case stays open.
+   At the crossing of ff, 1.32 V and 105 C with wcs capacitors and resistors, the wake bench stopped at 76.5 ns, during the write of word 1 after the first wake, with a time step too small. The stop lay on the slow write-end node where it drove the wordline NAND (Slow write-end node on the wordline NAND). With the NAND fed two inverters later the same crossing woke in 30.98 ns with 0.71 uA in power-down (make crossings, wake at ff_wcs, schematic).
 
 Planted trim fault that moved nothing
    The first trim-sign fault swapped the steering in the sense amplifier's schematic only. The macro configuration simulates the drawn sense amplifier, so the trim-step row did not move and the fault was not caught. A designer who swaps the steering in the schematic carries it into the drawing, so the planted fault now swaps it in both, where LVS still matches and the trim-step row reads -3.78 mV.
@@ -196,7 +196,7 @@ Time steps that collapsed at quiet points
    Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). Each was at a point where one node ramped through a gate's threshold while the rest of the circuit was quiet. Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA.
 
 CI time
-   The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns).
+   The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns). The whole .ci/run then took 1247 s on 8 cores and about 2.6 CPU-hours (design review, R8).
 
 Simulation time
    At reltol=1e-4 the access bench needed about 3,800 Newton iterations for 20 ns, about 2,600 PSP devices at about 20 ms an iteration, so the macro bench would have run for most of an hour. At ngspice's default reltol of 1e-3 with gear integration the same 20 ns took 790 iterations. The access pins are also launched from kit buffers instead of flip-flops, which removes about 360 devices; RST_N and PD still come from flip-flops.

@@ -24,27 +24,27 @@ Findings
      - high
      - Latches transparent while CLK was low let a new word's data reach the old wordline, and a chain gated at its output fired the sense amplifiers in a write.
      - Rising-edge flip-flops capture every input, the pulse, WEN and SAE are self-timed from the edge, precharge resumes from a replica of the wordline fall, and the SAE chain is gated at its input by the captured read (cadet_control).
-     - The access bench writes words 0 to 7 back to back with alternating data, inputs launched about 0.2 ns after the edge, and reads them back at every corner as the project's own row access_data. The block bench of the control checks that SAE stays low in writes and prints the highest unselected wordline (0.05 mV at tt, 0.08 mV at ff). The sweep of the input launch time over the cycle has not been run. In the last CI run access_data read 80 of 80 bits at every corner and at ss at both temperatures.
+     - The access bench writes two words, then alternates a read of each word with a write of the word two ahead, inputs launched about 0.2 ns after the edge, and reads every word back at every corner as the project's own row access_data. The block bench of the control checks that SAE stays low in writes and prints the highest unselected wordline (0.05 mV at tt, 0.08 mV at ff). The sweep of the input launch time over the cycle has not been run. In the last CI run access_data read 80 of 80 bits at every corner and at ss at both temperatures.
    * - R3
      - high
      - One minimum MIM on 30 fF gave a trim step near 14 mV, and a sample trimmed at tt missed 12 mV at ff.
      - Each trim weight is one divider of a minimum MIM (Ca) over a larger MIM, switched at the middle net, with lower MIMs of 9, 4 and 1.5 Ca for weights 1, 2 and 4. The input pair is 4/0.36 um.
-     - The offset command prints the step per code (step_mv) for every sample, and the trim_step row judges the step from codes +3 and -3 at tt. In the last CI run, on the drawn sense amplifier, the step from code 0 to the full code was 2.6 to 2.9 mV a code over the 20 samples at tt and the trim_step row read 3.80 mV. All 15 codes were swept at tt for samples 1 and 2 on the schematic while designing: the offset fell monotonically from code -7 to +7, with steps alternating between 3.0 and 4.7 mV because bit 0 is weaker than a binary weight.
+     - The offset command prints the step per code (step_mv) for every sample, and the trim_step row judges the step from codes +3 and -3 at tt. In the last CI run, on the drawn sense amplifier, the step from code 0 to the full code was 2.6 to 3.0 mV a code over the 20 samples at tt and the trim_step row read 3.80 mV. All 15 codes were swept at tt for samples 1 and 2 on the schematic while designing: the offset fell monotonically from code -7 to +7, with steps alternating between 3.0 and 4.7 mV because bit 0 is weaker than a binary weight.
    * - R4
      - high
      - With the wordline high for the whole high phase every read emptied its bitline, and the sense amplifier budget counted only two of its four nodes.
      - WLEN falls with the read end, and the wordline falls about 0.25 ns after SAE at tt. The sense amplifier's inputs are isolated at SAE (R15), and the budget counts all four nodes and the worst trim code.
-     - The access bench prints power_uw and bitline_swing_mv at tt, and the sense amplifier block bench prints the energy of one firing. In the last CI run the access bench gave 123.8 uW at tt against 100 uW, a miss that stays open (R9), with a lowest bitline 461 mV below VDD against the planned 0.2 to 0.4 V. The sense amplifier block bench gave 73.6 fJ a firing at the worst code at tt on the schematic.
+     - The access bench prints power_uw and bitline_swing_mv at tt, and the sense amplifier block bench prints the energy of one firing. In the last CI run the access bench gave 123.7 uW at tt against 100 uW, a miss that stays open (R9), with a lowest bitline 466 mV below VDD against the planned 0.2 to 0.4 V. The sense amplifier block bench gave 73.6 fJ a firing at the worst code at tt on the schematic.
    * - R5
      - high
      - PD launched from a flip-flop falls 9.7 ns before edge n, and READY two edges later put the first access past 40 ns.
      - Segment 0 turns on at n, segment 1 at the falling edge after n, and CLAMP, ISO, PRE_HOLD fall with READY rising at n+1, so the first access is accepted at n+2.
-     - The wake bench releases reset with PD high, waits three cycles, launches PD from a kit flip-flop and counts wake_ns from the fall of PD. Its read request is raised before PD falls and held until it is accepted (S2). In the last CI run wake_ns was 32.3 ns at ss at both -40 and 105 C, against 40 ns.
+     - The wake bench releases reset with PD high, waits three cycles, launches PD from a kit flip-flop and counts wake_ns from the fall of PD. Its read request is raised before PD falls and held until it is accepted (S2). In the last CI run wake_ns was 32.3 ns at ss at -40 C and 32.4 ns at 105 C, against 40 ns.
    * - R6
      - medium
      - A tt code search and a corner measurement in two ngspice processes paired a code with another sample's offset.
      - One ngspice session per corner and sample reaches tt by alterparam of the kit's process parameters, temperature and supply, and fails unless a last tt measurement repeats the search residual within 0.1 mV.
-     - The offset command over 20 samples at every corner, since the command fails unless the repeat agrees. In the last CI run all 100 runs passed. In the CI run before the last one, run ff sample 18 stopped with no crossing: two staircases that met at one level read it one way at the end of the first and the other way at the start of the second, and the search moved back and forth between them. The next staircase now keeps the old edge inside it.
+     - The offset command over 20 samples at every corner, since the command fails unless the repeat agrees. In the last CI run all 100 runs passed. In an earlier CI run, run ff sample 18 stopped with no crossing: two staircases that met at one level read it one way at the end of the first and the other way at the start of the second, and the search moved back and forth between them. The next staircase now keeps the old edge inside it.
    * - R7
      - medium
      - VDDP hardly fell in 200 ns of power-down, so no bench woke from an empty rail, and the output latch powered up in an unknown state.
@@ -54,7 +54,7 @@ Findings
      - medium
      - Offset by bisection and the other benches came to about 25 minutes of CI on 8 cores.
      - The offset command takes one transient per offset, a staircase that fires the amplifier at each step.
-     - The whole .ci/run in a clean clone on 8 cores with an empty HOME took 2111 s, of which the macro configuration's spec check 2042 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 4468 s over five corners (about 15 minutes a run), access 3400 s over seven runs (about 8 minutes), wake 648 s over three, entry_write 382 s over two, cell margins 1655 s over 120 runs (about 14 s a run), offset 5690 s over 100 runs (about 57 s a run), trim step 20 s, about 4.5 CPU-hours in all. The drawn column's configuration took about 1.6 CPU-minutes, and the fault trim_sign 34 s. The macro bench is over its 10 minute line, the access bench over its 4, the offset command over its 20 s (its eight bitcells on each bitline take about 40 % of each transient) and the cell-margin bench over its 5 s, so CI is over its 3 CPU-hour line and stays open.
+     - The whole .ci/run in a clean clone on 8 cores with an empty HOME took 1247 s, and its processes used 9,210 s of CPU (user and system time, about 2.6 CPU-hours). The macro configuration's spec check took 1197 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 3033 s over five corners (about 10 minutes a run), access 1810 s over seven runs (about 4.3 minutes), wake 459 s over three, entry_write 366 s over two, cell margins 1506 s over 120 runs (about 12.6 s a run), offset 2317 s over 100 runs (about 23 s a run), trim step 13 s. The fault trim_sign took 18 s and the drawn column's configuration about 25 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. The run before it, with the benches as they were, took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time).
    * - S1
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
@@ -70,17 +70,17 @@ Findings
      - high
      - Average power 199.6 uW at tt against 100 uW: thirteen kit flip-flops, control and decoder 123 uW in accesses, the sense amplifiers 170 fJ a firing, and a read swing of 0.95 V.
      - The control is rebuilt from own static flip-flops, with the data flip-flops clocked only in writes through a gate enabled from the pins. The sense amplifier takes one divider per trim weight, a smaller latch and isolated inputs, 73.6 fJ a firing at the worst code at tt in its block bench. Each attempt is recorded in the design notes (Power).
-     - The access bench's power_uw at tt. In the last CI run: 123.8 uW, a miss that stays open after three recorded attempts. The control's block bench prints its energy a cycle (383 fJ a write, 310 fJ a read, 28.5 fJ idle at tt) and the sense amplifier's prints its energy a firing.
+     - The access bench's power_uw at tt. In the last CI run: 123.7 uW, a miss that stays open after three recorded attempts. The control's block bench prints its energy a cycle (383 fJ a write, 310 fJ a read, 28.5 fJ idle at tt) and the sense amplifier's prints its energy a firing.
    * - R10
      - high
      - Writes failed at ff because kit delay cells ended the write pulse before the cell flipped.
      - The write end runs through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the cell's access device does (cadet_control).
-     - The cell-margin bench (margins) with 20 mismatch samples at every corner and at ff with 1.08 V, rows cell_write_margin, cell_write_ratio and cell_write_ratio_low_supply. In the last CI run: the write margin was at least 0.63 ns and the write wordline at least 2.16 times the cell's flip time over 100 runs (worst at ff, sample 4), and at least 2.58 times at ff with 1.08 V. The macro bench read 192 of 192 bits at ff.
+     - The cell-margin bench (margins) with 20 mismatch samples at every corner and at ff with 1.08 V, rows cell_write_margin, cell_write_ratio and cell_write_ratio_low_supply. In the last CI run: the write margin was at least 0.62 ns and the write wordline at least 2.15 times the cell's flip time over 100 runs (worst at ff, sample 20), and at least 2.49 times at ff with 1.08 V. The macro bench read 192 of 192 bits at ff.
    * - R11
      - medium
      - No bench measured the cell's margins with mismatch.
      - The cell-margin bench runs one cell of word 0 with the control, decoder and its column's periphery, written both ways and read, with the other cells and columns as kit capacitors. The trip point is that of the cell's inverter on a copy without mismatch, swept in the same run.
-     - Row cell_read_disturb, 20 samples at every corner. In the last CI run: at least 382 mV over 100 runs (worst at fs, sample 2).
+     - Row cell_read_disturb, 20 samples at every corner. In the last CI run: at least 386 mV over 100 runs (worst at fs, sample 2).
    * - R12
      - medium
      - With own flip-flops the whole macro found no operating point, and a start from zero left the co-simulated sequencer's outputs at their initial values.
@@ -89,8 +89,8 @@ Findings
    * - R13
      - medium
      - CI took 1545 s on 8 cores, about 3 CPU-hours, before the column, model, sequencer bench, flow and faults were added.
-     - Each planted fault is aimed at a row of one or two runs (trim_step at tt, the column's LVS). The benches were not yet shortened to their CPU lines.
-     - The CPU time of each bench from the last CI run, under R8. The last CI run took about 4.5 CPU-hours and 2111 s on 8 cores, over the 3 CPU-hour line (R8 has the split), so it stays open.
+     - Each planted fault is aimed at a row of one or two runs (trim_step at tt, the column's LVS). The offset bench's idle cells are kit capacitors, the capture flip-flops are gone from the whole-macro benches, and the access, macro and cell-margin benches are shorter (design notes, CI time).
+     - The CPU time of each bench from the last CI run, under R8. The last CI run took 1247 s on 8 cores and about 2.6 CPU-hours, inside both lines. The model, the sequencer bench and the flow are not built yet, and their CPU is still to be added.
    * - R14
      - low
      - The decoder's drivers were sized for a 7 fF wordline.
@@ -100,7 +100,7 @@ Findings
      - high
      - Firing the sense amplifier pulled both bitlines down, so every read cost nearly a write's bitline energy and the cell's high node dipped.
      - PMOS pass devices between the bitlines and the input gates turn off through two skewed inverters after SAE. The offset bench's bitlines carry the column's own eight cells, precharge and write driver.
-     - The access bench prints the lowest high-side bitline (bitline_high_min_mv) and the swing (bitline_swing_mv, row read_swing at tt). In the last CI run: the swing was 461 mV at tt against 400 mV, which stays open, and the high-side bitline stayed above 0.94 V at every corner (1.05 V at tt) against 0.59 V in the first cut. The cell-margin bench's read disturb includes the high node's dip.
+     - The access bench prints the lowest high-side bitline (bitline_high_min_mv) and the swing (bitline_swing_mv, row read_swing at tt). In the last CI run: the swing was 466 mV at tt against 400 mV, which stays open, and the high-side bitline stayed above 0.93 V at every corner (1.05 V at tt) against 0.59 V in the first cut. The attempts on the swing are recorded in the design notes (Bitline swing after SAE). The cell-margin bench's read disturb includes the high node's dip.
    * - R16
      - high
      - A clock gate enabled from a captured write races its own flip-flops, and an SAE chain fed from CLK would fire in a write after a read.
@@ -110,12 +110,12 @@ Findings
      - medium
      - A wake bench started from a ramp would read a word that no write set.
      - After power-up the wake bench wakes once, writes 0xFF to word 0 and 0x00 to word 1, powers down for ten cycles, takes pd_current_ua over the last three and measures the next wake.
-     - The wake bench at its corners. In the last CI run: wake_ns 32.3 ns at ss at 105 C and 32.3 ns at -40 C, pd_current_ua 0.72 uA at ff with VDDP at 0.25 mV.
+     - The wake bench at its corners. In the last CI run: wake_ns 32.4 ns at ss at 105 C and 32.3 ns at -40 C, pd_current_ua 0.72 uA at ff with VDDP at 0.21 mV.
    * - R18
      - medium
      - The CPU lines of the revised plan did not sum to less than 3 CPU-hours.
      - One table of CPU lines in the plan, and benches held to them where the design allowed.
-     - See R8 and R13.
+     - See R8 and R13. The macro, access and wake benches are at or near their lines; the cell-margin bench and the offset command are over theirs.
    * - R19
      - medium
      - Decoder, wordline and a full-load replica wordline would take 13 to 15 uW against 6 uW.
@@ -161,8 +161,8 @@ Each block's shortest bench ran once outside CI at the crossings (make crossings
      - 32.1 ns, 0.006 uA
      - 31.3 ns, 0.62 uA
      - 32.0 ns, 0.006 uA
-     - stopped
+     - 30.98 ns, 0.71 uA (first run stopped)
 
-Every block worked at every crossing but one. The wake bench at ff_wcs stopped at 76.5 ns, during the write of word 1, with a time step too small. It has not been mended or explained yet, so it stands in the open items (crossing_wake_ff_wcs). The sense amplifier's slowest decision at the cold crossings (397 ps) is over the 0.3 ns budget line, as at ss.
+In the first round every block worked at every crossing but one. The wake bench at ff_wcs stopped at 76.5 ns, during the write of word 1, with a time step too small, on the write-end node that drove the wordline NAND. The NAND now takes the write end two inverters later (cadet_control), and the wake bench was run again at ff_wcs alone: 30.98 ns and 0.71 uA. The other cells of the table come from the first round and were not run again after the control changed. The case stays in the crossings configuration and not as a row of the macro configuration, because a corner added there would also run every row that names no corners. The sense amplifier's slowest decision at the cold crossings (397 ps) is over the 0.3 ns budget line, as at ss.
 
 One reviewer read the trim_range row as judged at every corner. A row with samples and no corners is judged at the typical corner only, so the row stands as written.

@@ -22,35 +22,35 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 2111 s on 8 cores with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. Each figure is the worst over the corners and samples that its row names.
+The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1247 s on 8 cores and about 2.6 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. Each figure is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Bits read back, typical | at least 192 | 192 | tt | extracted column | met |
 | Bits read back, every corner | at least 192 | 192 | every corner | extracted column | met |
-| Read access | at most 3.0 ns | 2.59 ns | ss, 105 C (2.49 ns at -40 C) | extracted column | met |
-| Bitline split at sense enable | at least 50 mV | 87.5 mV | sf | extracted column | met |
-| Average power, 100 MHz | at most 100 uW | 123.8 uW | tt | extracted column | missed, open after three attempts |
-| Wake-up | at most 40 ns | 32.3 ns | ss, 105 C (32.3 ns at -40 C) | extracted column | met |
-| Wake-up, stretch | at most 20 ns | 32.3 ns | ss | extracted column | missed (stretch) |
+| Read access | at most 3.0 ns | 2.60 ns | ss, 105 C (2.51 ns at -40 C) | extracted column | met |
+| Bitline split at sense enable | at least 50 mV | 88.5 mV | sf | extracted column | met |
+| Average power, 100 MHz | at most 100 uW | 123.7 uW | tt | extracted column | missed, open after three attempts |
+| Wake-up | at most 40 ns | 32.4 ns | ss, 105 C (32.3 ns at -40 C) | extracted column | met |
+| Wake-up, stretch | at most 20 ns | 32.4 ns | ss | extracted column | missed (stretch) |
 | Power-down current | at most 3 uA | 0.72 uA | ff | extracted column | met |
-| Offset after trim, 20 samples | within 12 mV | 7.98 mV | ff, sample 12 (-5.84 mV at ss) | extracted sense amplifier | met |
-| Offset after trim, stretch | within 6 mV | 7.98 mV | ff, sample 12 | extracted sense amplifier | missed (stretch), met at tt |
-| Offset before trim, 20 samples | reported | -18.7 to 16.6 mV | tt | extracted sense amplifier | reported |
-| Trim reach beyond the offset | at least 0 mV | 0.33 mV | tt, sample 17 | extracted sense amplifier | met |
+| Offset after trim, 20 samples | within 12 mV | 8.75 mV | ff, sample 14 (-5.15 mV at ss) | extracted sense amplifier | met |
+| Offset after trim, stretch | within 6 mV | 8.75 mV | ff, sample 14 | extracted sense amplifier | missed (stretch), met at tt |
+| Offset before trim, 20 samples | reported | -15.8 to 20.4 mV | tt | extracted sense amplifier | reported |
+| Trim reach beyond the offset | at least 0 mV | 0.21 mV | tt, sample 1 | extracted sense amplifier | met |
 | Column area | reported | 876.4 um2 | | layout | reported |
 | Access data (own row) | at least 80 bits | 80 | every corner | extracted column | met |
 | Write in the power-down request cycle (own row) | at least 16 bits | 16 | ss, sf | extracted column | met |
 | Quiet write cycles (own row) | 0 | 0 | every corner | extracted column | met |
-| Read swing (own row) | at most 400 mV | 461 mV | tt | extracted column | missed, open |
+| Read swing (own row) | at most 400 mV | 466 mV | tt | extracted column | missed, open |
 | Trim step (own row) | 2.5 to 4 mV | 3.80 mV | tt | extracted sense amplifier | met |
-| Cell write margin (own row) | at least 0 ns | 0.63 ns | ff, sample 4 | schematic | met |
-| Write wordline over flip time (own row) | at least 1.5 | 2.16 | ff, sample 4 | schematic | met |
-| The same at ff, 1.08 V (own row) | at least 1.5 | 2.58 | ff, 1.08 V, sample 20 | schematic | met |
-| Cell read disturb (own row) | at least 0 mV | 382 mV | fs, sample 2 | schematic | met |
+| Cell write margin (own row) | at least 0 ns | 0.62 ns | ff, sample 20 | schematic | met |
+| Write wordline over flip time (own row) | at least 1.5 | 2.15 | ff, sample 20 | schematic | met |
+| The same at ff, 1.08 V (own row) | at least 1.5 | 2.49 | ff, 1.08 V, sample 9 | schematic | met |
+| Cell read disturb (own row) | at least 0 mV | 386 mV | fs, sample 2 | schematic | met |
 | Column read delay (column configuration) | at most 400 ps | 289 ps | fs | extracted column | met |
 
-The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign fault is caught by the trim-step row. The model, the sequencer's bench and reset test and its flow are not built yet, and stand in [signoff/pending](signoff/pending) with every miss above. CI is over its line of 3 CPU-hours (about 4.5), as the design review records under R8. The trim step per code at tt is 2.6 to 2.9 mV over the 20 samples on the drawn sense amplifier.
+The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign fault is caught by the trim-step row. The model, the sequencer's bench and reset test and its flow are not built yet, and stand in [signoff/pending](signoff/pending) with every miss above. CI is inside its lines of 30 minutes on 8 cores and 3 CPU-hours, with the split by bench in the design review under R8. The trim step per code at tt, from code 0 to the full code, is 2.6 to 3.0 mV over the 20 samples on the drawn sense amplifier. The offset samples are a new draw since the offset bench's idle cells became kit capacitors (design notes, Column load in the offset bench).
 
 ## Tools
 
