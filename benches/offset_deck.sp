@@ -19,7 +19,7 @@ xsae sae sae_in vdd 0 sg13g2_buf_2
 
 * column on the bitlines, as in cadet_column, with precharge off and write driver idle
 * the eight cells with their wordlines low load each bitline as 1.1 fF of access-device drain (AC run at tt, 1.2 V),
-* and a kit capacitor stands in for them since their 128 transistors took about 60 % of each transient
+* and a kit capacitor stands in for them since their 64 transistors took about 60 % of each transient
 xcells_bl bl 0 cparasitic c=1.1f
 xcells_blb blb 0 cparasitic c=1.1f
 xprecharge vddp bl blb vddp cadet_precharge

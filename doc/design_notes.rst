@@ -52,7 +52,7 @@ Offset bench
 ------------
 
 Column load in the offset bench
-   The offset bench carries the column's own bitline load: the eight cells with their wordlines low, the precharge off, an idle write driver and the wire. The sixteen bitcell instances (128 transistors) took about 60 % of each transient, and a run took 57 s in CI. An AC run of eight cells with their wordlines low gives 1.1 fF on each bitline at tt, so a kit capacitor of that value now stands in for them. With the cells moved to the end of the deck, so that the amplifier draws the same mismatch, sample 1 at tt read 20.4397 mV before trim and -0.2132 mV after, against 20.4380 and -0.2042 mV with the capacitors, and the run took 27 s against 67 s. Removing the cells changes the mismatch draw of every sample, so the offset figures since then are a new draw. A 2 ns staircase period lost monotonic decisions at ss (no crossing on sample 8), and again at tt on two of twenty samples with the capacitors, so the period stays 2.5 ns.
+   The offset bench carries the column's own bitline load: the eight cells with their wordlines low, the precharge off, an idle write driver and the wire. The eight bitcells (64 transistors) took about 60 % of each transient, and a run took 57 s in CI. An AC run of eight cells with their wordlines low gives 1.1 fF on each bitline at tt, so a kit capacitor of that value now stands in for them. With the cells moved to the end of the deck, so that the amplifier draws the same mismatch, sample 1 at tt read 20.4397 mV before trim and -0.2132 mV after, against 20.4380 and -0.2042 mV with the capacitors, and the run took 27 s against 67 s. Removing the cells changes the mismatch draw of every sample, so the offset figures since then are a new draw. A 2 ns staircase period lost monotonic decisions at ss (no crossing on sample 8), and again at tt on two of twenty samples with the capacitors, so the period stays 2.5 ns.
 
 Guess at code 7
    The search guessed the offset at code 7 from a 3.7 mV step, while the mean step out to code 7 is about 2.95 mV at tt. The fine staircase then missed by up to 5 mV and took two more transients. With a 2.95 mV guess a tt run takes six or seven transients instead of eight to eleven.
@@ -79,7 +79,7 @@ Read ended late
    Ending a read only through the reset of the access flip-flop put the wordline fall 0.55 ns after SAE at tt. WLEN is now gated by the reset term ahead of the flip-flop, so the wordline falls about 0.45 ns after SAE at tt.
 
 Slow fall of the gated clocks
-   The gated clocks fell through a 0.6 um NMOS and a 0.6 um NAND pull-up, about 0.25 ns at sf, so the masters of the data flip-flops opened while their slaves still passed. In CI a cell-margin run at sf (sample 7) stopped there with a time step too small, as all eight masters flipped, and the access bench at ss stopped the same way at 177.5 ns. Tighter tolerances passed both runs, but the fall itself was the fault. Both edges now have 1.2 um devices, and both runs pass.
+   The gated clocks fell through a 0.6 um NMOS and a 0.6 um NAND pull-up, about 0.25 ns at sf, so the masters of the data flip-flops opened while their slaves still passed. In CI a cell-margin run at sf (sample 7) stopped there with a time step too small, as all eight masters flipped, and the access bench at ss stopped with the same message at 177.5 ns, a point that was not examined. Tighter tolerances passed both runs, but the fall itself was the fault. Both edges now have 1.2 um devices, and both runs pass.
 
 Slow write-end node on the wordline NAND
    The last write-end stage's slow node (WRITE4) drove the wordline enable NAND directly. At ff, 1.32 V, 105 C with wcs passives the wake bench stopped there with a time step too small, during the write of word 1, while the node fell at about 1.3 V/ns through both the NAND and the next inverter. The NAND now takes the end from two inverters later (WRITE6). That alone took about 1.5 fF of gate off the node and shortened the write wordline at ff from 2.21 to 1.82 times the cell's flip time, so the stage's inverter was widened to 1.2/0.45 um to carry the same load, which gives back 2.15.
@@ -192,11 +192,11 @@ Double clock edges in the co-simulated sequencer
 d_cosim output delay
    d_cosim delays its outputs by 1 ns unless told otherwise, which put the sequencer's outputs 1 ns after the clock. The model sets delay=0.2n, about a kit flip-flop's clock-to-output, and kit buffers drive the macro pins.
 
-Time steps that collapsed at quiet points
-   Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). Each was at a point where one node ramped through a gate's threshold while the rest of the circuit was quiet. Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA.
+Time steps that collapsed at one point
+   Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). In the two that were examined a slow node was passing a gate's threshold (the gated clocks in the margin run, the write-end node in the macro run). Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA.
 
 CI time
-   The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns). The whole .ci/run then took 1247 s on 8 cores and about 2.6 CPU-hours (design review, R8).
+   The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns). The whole .ci/run then took 1133 s on 8 cores and about 2.4 CPU-hours (design review, R8).
 
 Simulation time
    At reltol=1e-4 the access bench needed about 3,800 Newton iterations for 20 ns, about 2,600 PSP devices at about 20 ms an iteration, so the macro bench would have run for most of an hour. At ngspice's default reltol of 1e-3 with gear integration the same 20 ns took 790 iterations. The access pins are also launched from kit buffers instead of flip-flops, which removes about 360 devices; RST_N and PD still come from flip-flops.

@@ -54,7 +54,7 @@ Findings
      - medium
      - Offset by bisection and the other benches came to about 25 minutes of CI on 8 cores.
      - The offset command takes one transient per offset, a staircase that fires the amplifier at each step.
-     - The whole .ci/run in a clean clone on 8 cores with an empty HOME took 1247 s, and its processes used 9,210 s of CPU (user and system time, about 2.6 CPU-hours). The macro configuration's spec check took 1197 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 3033 s over five corners (about 10 minutes a run), access 1810 s over seven runs (about 4.3 minutes), wake 459 s over three, entry_write 366 s over two, cell margins 1506 s over 120 runs (about 12.6 s a run), offset 2317 s over 100 runs (about 23 s a run), trim step 13 s. The fault trim_sign took 18 s and the drawn column's configuration about 25 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. The run before it, with the benches as they were, took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time).
+     - The whole .ci/run in a clean clone on 8 cores with an empty HOME took 1133 s, and its processes used 8,748 s of CPU (user and system time, about 2.4 CPU-hours). The macro configuration's spec check took 1087 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 2835 s over five corners (about 9.5 minutes a run), access 1692 s over seven runs (about 4 minutes), wake 438 s over three, entry_write 289 s over two, cell margins 1215 s over 120 runs (about 10 s a run), offset 2161 s over 100 runs (about 22 s a run), trim step 12 s. The fault trim_sign took 18 s and the drawn column's configuration about 20 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. A CI run before it, with the benches as they were, took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time).
    * - S1
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
@@ -90,7 +90,7 @@ Findings
      - medium
      - CI took 1545 s on 8 cores, about 3 CPU-hours, before the column, model, sequencer bench, flow and faults were added.
      - Each planted fault is aimed at a row of one or two runs (trim_step at tt, the column's LVS). The offset bench's idle cells are kit capacitors, the capture flip-flops are gone from the whole-macro benches, and the access, macro and cell-margin benches are shorter (design notes, CI time).
-     - The CPU time of each bench from the last CI run, under R8. The last CI run took 1247 s on 8 cores and about 2.6 CPU-hours, inside both lines. The model, the sequencer bench and the flow are not built yet, and their CPU is still to be added.
+     - The CPU time of each bench from the last CI run, under R8. The last CI run took 1133 s on 8 cores and about 2.4 CPU-hours, inside both lines. The model, the sequencer bench and the flow are not built yet, and their CPU is still to be added.
    * - R14
      - low
      - The decoder's drivers were sized for a 7 fF wordline.

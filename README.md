@@ -22,7 +22,7 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1247 s on 8 cores and about 2.6 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. Each figure is the worst over the corners and samples that its row names.
+The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1133 s on 8 cores and about 2.4 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. Each figure is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
