@@ -9,9 +9,16 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/cadet_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl layout layout-rules layout-plot vectors test check macro trim-sweep wake-crossings crossings blocks clean
+.PHONY: setup setup-test all netlists rtl layout layout-rules layout-plot vectors test check macro trim-sweep wake-crossings crossings blocks sequencer flow model-random model-trim datasheet datasheet-benches datasheet-power datasheet-wake clean
 
 all: netlists rtl layout
+
+# tools on the machine, and the Python packages that the tests import
+setup:
+	@bash scripts/setup.sh
+
+setup-test:
+	@bash scripts/setup.sh pytest
 
 # xschem writes each leaf cell as a real .subckt
 netlists: $(NETLISTS)
@@ -53,7 +60,7 @@ vectors:
 	python3 benches/vectors/gen_vectors.py
 
 # measurement tests
-test: all
+test: setup-test all
 	python3 -m pytest -q tests
 
 # everything CI runs
@@ -61,7 +68,7 @@ check: test layout-rules
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the main job: the macro bench at the typical corner
-macro: all
+macro: setup all
 	signoff sim signoff/cadet.toml macro --corner tt
 
 # runs owed by the design review that CI does not make
@@ -70,6 +77,44 @@ trim-sweep: all
 
 wake-crossings: all
 	signoff sim signoff/cadet.toml wake --corner sf,fs
+
+# the model's long runs: random accesses against a reference memory, and a production trim
+model-random: rtl
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $(BUILD)/model/random.vvp model/cadet_macro_model.sv rtl/cadet_sequencer.sv model/cadet_model_random_tb.sv
+	vvp -n $(BUILD)/model/random.vvp +accesses=10000 +seed=1 $(if $(MODEL_PARAMS),+params=$(MODEL_PARAMS)) | tee $(BUILD)/model/random.log
+	@grep -q '^failures 0$$' $(BUILD)/model/random.log
+
+MODEL_VALUES ?= $(BUILD)/signoff/cadet/spec/values.csv
+model-trim: all
+	signoff sim signoff/cadet.toml model --corner tt,ss,ff,sf,fs --out $(BUILD)/model/corners
+	python3 model/production_trim.py --values $(MODEL_VALUES) --columns 1024 --params $(foreach corner,tt ss ff sf fs,$(corner)=$(BUILD)/model/corners/spec/model/$(corner)/model_parameters.txt)
+
+# the sequencer's testbench and reset test, and its OpenROAD flow
+sequencer: rtl
+	signoff sim signoff/cadet.toml sequencer --corner tt
+
+flow:
+	signoff sim signoff/cadet.toml flow --corner tt
+
+# datasheet tables and plots from a finished signoff run, and the measurements that only the datasheet reports
+DATASHEET_RUN ?= $(BUILD)/signoff/cadet/spec
+DATASHEET := $(BUILD)/datasheet
+
+datasheet-benches: netlists
+	signoff sim benches/datasheet.toml hold array_leakage sense_noise --corner tt,ff -j 2 --out $(DATASHEET)/benches
+
+datasheet-power:
+	python3 scripts/plot_datasheet.py rerun-power $(DATASHEET_RUN)/access/tt --work $(DATASHEET)/power
+
+datasheet-wake: all
+	signoff sim signoff/cadet.toml wake --corner tt --at temp=27 -j 1 --out $(DATASHEET)/wake_run
+	python3 scripts/plot_datasheet.py rerun-wake $(DATASHEET)/wake_run/spec/wake/tt --work $(DATASHEET)/wake
+
+datasheet: setup
+	@bash scripts/setup.sh matplotlib
+	python3 scripts/datasheet_table.py $(DATASHEET_RUN) --measurements $(DATASHEET)/benches/spec
+	python3 scripts/plot_datasheet.py plot $(DATASHEET_RUN) --power $(DATASHEET)/power/run.log --wake $(DATASHEET)/wake/wake.raw
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 crossings: all

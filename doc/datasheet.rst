@@ -1,14 +1,22 @@
 CADET datasheet
 ===============
 
-CADET is a 64-bit SRAM hard macro, 8 words of 8 bits, for IHP SG13G2. Every device is sg13_lv, and the macro runs from one supply of 1.08 to 1.32 V between -40 and 105 C. The array, the wordline clamps, the output isolation and the VDDP discharge device sit on the always-on supply VDD. The rest of the periphery sits on VDDP, which a two-segment PMOS header cuts during power-down, so the array keeps its data while the periphery draws nothing. Each column has a StrongARM sense amplifier with a 4-bit sign-magnitude capacitive trim, so its offset is a designed and measured quantity.
+CADET is a 64-bit SRAM hard macro, 8 words of 8 bits, for IHP SG13G2. It is built as the always-on scratch and retention store of a low-power microcontroller, and it keeps its data through a power-down that cuts all of its periphery. Every device is sg13_lv, and the macro runs from one supply of 1.08 to 1.32 V between -40 and 105 C.
+
+The array uses an 8T cell. Two NMOS footers sit in the inverters' pull-down paths, each gated by the storage node opposite its inverter's output, and the cell is drawn under the kit's logic rules. The array, the wordline clamps, the output isolation and the VDDP discharge device sit on the always-on supply VDD. The rest of the macro sits on VDDP, which a two-segment PMOS header cuts during power-down. Each column has a StrongARM sense amplifier with a 4-bit sign-magnitude trim of switched MIM dividers, so the offset of every column is a designed, measured and trimmed quantity. A SystemVerilog sequencer enters and leaves power-down and raises READY.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the model, the schematic or an extracted layout. The tables of figures are generated from a run folder (see Regenerating the datasheet).
 
 Operation
 ---------
 
-The macro uses only the rising edge of CLK. The control's own static flip-flops capture A, WE and EN, and EN is captured as low while PRE_HOLD is high. The data flip-flops are clocked only in cycles that write, through a clock gate whose enable (EN and WE high, PRE_HOLD low) comes from the pins through a latch open while CLK is low. A captured access turns precharge off and starts a self-timed pulse that raises the addressed wordline through the decoder.
+The macro uses only the rising edge of CLK. The control's own static flip-flops capture A, WE and EN at the edge, and EN is captured as low while PRE_HOLD is high. The data flip-flops are clocked only in cycles that write, through a clock gate whose enable (EN and WE high, PRE_HOLD low) comes from the pins through a latch that is open while CLK is low. A captured access turns precharge off and starts a self-timed pulse that raises the addressed wordline through the decoder.
 
-A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does, and in the last CI run it stayed at least 2.15 times the cell's flip time at every corner and mismatch sample (cell-margin bench, schematic cell and control). A read lets each cell discharge one bitline until the sense enable fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver and a cell-like timing stage, gated by the read captured at the edge, so a write never fires them. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier draws only the first part of its input pair's charge from the bitlines. Both bitlines still fall about 0.2 V while SAE rises, and the lowest bitline of a read is about 0.46 V below VDD at tt (access bench). The wordline falls about 0.25 ns after SAE at tt (control block bench, schematic), and precharge resumes when the replica wordline has fallen. The output latch holds the data until the next read, and is cleared while ISO is high, so Q is low from power-up until the first read.
+A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does when hot.
+
+A read lets each addressed cell discharge one bitline until the sense enable (SAE) fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver, gated at its input by the read captured at the edge, so a write never fires the sense amplifiers. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier regenerates with its inputs isolated. The wordline falls shortly after SAE, and precharge resumes when the replica wordline has fallen. The output latch holds the read data until the next read. It is cleared while ISO is high, so Q is low from power-up until the first read.
+
+Without an accepted access no node of the periphery switches, apart from the clock buffer.
 
 Pins
 ----
@@ -21,26 +29,82 @@ CLK                 in     VDDP     clock, 100 MHz
 EN, WE              in     VDDP     access enable, write (1) or read (0)
 A[2:0]              in     VDDP     word address
 D[7:0]              in     VDDP     write data
-TRIMc[3:0]          in     VDDP     trim of column c: sign (bit 3) and magnitude (bits 2:0)
+TRIMc[3:0]          in     VDDP     trim of column c (c = 0 to 7): sign (bit 3) and magnitude (bits 2:0)
 Q[7:0]              out    VDD      read data, low while isolated
 HDR_N[1:0]          in     VDD      header segment gates from the sequencer, low is on
-CLAMP, ISO          in     VDD      wordline clamp and output isolation from the sequencer
+CLAMP               in     VDD      wordline clamp from the sequencer
+ISO                 in     VDD      output isolation from the sequencer, Q low while high
 PRE_HOLD            in     VDD      precharge held and accesses refused, from the sequencer
 =================== ====== ======== ================================================================
 
-The SPICE subcircuit cadet_macro names the trim pins TRIMc_3 to TRIMc_0.
+The SPICE subcircuit cadet_macro names the trim pins TRIMc_3 to TRIMc_0. The sequencer (rtl/cadet_sequencer.sv) has the following ports.
 
-Power-up
---------
+=================== ====== ================================================================
+Pin                 Dir    Function
+=================== ====== ================================================================
+CLK                 in     clock
+RST_N               in     asynchronous active-low reset, released synchronously
+PD                  in     power-down request, launched from a flip-flop on CLK
+HDR_N[1:0]          out    header segment gates, low is on
+CLAMP, ISO          out    wordline clamp and output isolation
+PRE_HOLD            out    precharge hold, accesses refused
+READY               out    an access is accepted at a rising edge where READY is high
+=================== ====== ================================================================
 
-VDD may ramp from 0 V with RST_N held low. Reset puts the sequencer in its off state at the first rising edge of CLK, which turns the header off, sets the clamps and isolation and holds precharge, so the periphery's own flip-flops are held quiet whatever state they powered up in. The array powers up in no defined state, and a word must be written before it is read. Every whole-macro testbench starts this way: VDD ramps from 0 V in 3 ns with every node at 0 V, RST_N is low from time zero, and the first two clock edges come while it is low.
+Timing
+------
 
-CADET contains no feedback amplifier and no self-biased block. The sense amplifier is a clocked latch and the rest of the periphery is static logic, so no stability or start-up row applies.
+Inputs must change after the rising edge of CLK. The benches launch them about 0.2 ns after the edge through kit cells, and every capture flip-flop holds against that at every corner. Read data is valid on Q one access time after the edge and stays there until the next read, so the system can take it at the next rising edge less its own setup time.
 
-Power-mode sequencer
---------------------
+============================================== ================================================
+Parameter                                      Value
+============================================== ================================================
+clock period                                   10 ns (100 MHz)
+input change after the rising edge             0.2 ns in every testbench
+read access, CLK at 50 % to the last Q at 50 % at most 3.0 ns at ss, 1.08 V, both temperatures
+Q held                                         until the next read, or until ISO rises
+first access after wake                        edge n+2, where PD is sampled low at edge n
+============================================== ================================================
 
-The sequencer (rtl/cadet_sequencer.sv) runs on CLK. Reset leaves it off: header off, clamps and isolation on, precharge held, READY low. From there the macro wakes whenever PD is low.
+The access time at each corner is in the table of figures by corner and in the access plot. The read path is planned as follows at ss, 1.08 V and -40 C (a budget, not a measurement).
+
+================================================================= ==========
+Step                                                              Budget
+================================================================= ==========
+CLK to wordline at 50 %, through flip-flop, pulse and decoder      1.0 ns
+wordline to sense enable                                           0.4 ns
+sense amplifier decision                                           0.3 ns
+output latch, isolation gate and pin load                          0.5 ns
+================================================================= ==========
+
+Read and write
+~~~~~~~~~~~~~~
+
+::
+
+                  edge k                              edge k+1
+    CLK      _____/~~~~~~~~~~~~~~~~~~~~\_____________________/~~~~~~
+    EN, A    ==X==<  read, address a  >X========================
+    PRE_N    ~~~~~\_________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    WL[a]    _______/~~~~~~~~\______________________________________
+    SAE      _______________/~~~~~~~~~~~~\__________________________
+    BL/BLB   ~~~~~~~~~\___split___/~~~~~~~~  (restored after the replica wordline falls)
+    Q        =================X  data of word a, held to the next read
+
+                  edge k
+    CLK      _____/~~~~~~~~~~~~~~~~~~~~\_____________________/~~~~~~
+    EN, WE   ==X==<  write, a, D  >X==========================
+    WL[a]    _______/~~~~~~~~~~~~~~~\_______________________________
+    WEN      _______/~~~~~~~~~~~~~~~\_______________________________
+    BL or BLB ~~~~~~~~~\__________/~~~~~~  (one side pulled low)
+    SAE, Q   quiet
+
+The write wordline is timed by long-channel stages that track the cell, so its width changes with the corner. It stays at least 1.5 times the cell's flip time at every corner and mismatch sample (the cell_write_ratio rows).
+
+Power-down and wake
+~~~~~~~~~~~~~~~~~~~
+
+The sequencer acts at clock edges only. An access accepted at edge m, the edge that samples PD high, completes, and its read data stays on Q until ISO rises at m+1.
 
 ================================= =================================== ======================================
 Edge                              Entry (PD sampled high at edge m)   Wake (PD sampled low at edge n)
@@ -51,17 +115,170 @@ m+1 / n+1                         ISO high                            CLAMP, ISO
 m+2 / n+2                         HDR_N[1:0] high (header off)        first access accepted
 ================================= =================================== ======================================
 
-An access is accepted at a rising edge where READY is high. A request may wait for READY: a system that raises EN and the address before it lowers PD, and holds them until READY is seen high, has its access accepted at n+2, about 9.7 + 20 + access time after PD falls when PD is launched just after edge n-1. The access accepted at edge m completes, and its read data stays on Q until ISO rises at m+1.
+::
+
+    power-down entry
+                edge m          edge m+1        edge m+2
+    CLK     ____/~~~~~\_________/~~~~~\_________/~~~~~\______
+    PD      ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~  (sampled high at m)
+    READY   ~~~~\___________________________________________
+    CLAMP   __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    PRE_HOLD__________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    ISO     ____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    HDR_N   ____________________________________/~~~~~~~~~~~~  (both segments off)
+    VDDP    ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_________  (emptied by the discharge device)
+
+    wake
+                edge n          edge n+1        edge n+2
+    CLK     ____/~~~~~\_________/~~~~~\_________/~~~~~\______
+    PD      ~~\______________________________________________  (launched after edge n-1)
+    HDR_N0  ~~~~\____________________________________________
+    HDR_N1  ~~~~~~~~~~\______________________________________
+    VDDP    ____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    CLAMP, ISO, PRE_HOLD ~~~~~~~~~~~\________________________
+    READY   ____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    access                                      accepted at n+2
+
+Segment 0 is about one eighth of the header's width and limits the inrush into the empty VDDP. Wake-up counts from the fall of PD to the last Q bit of the first read. When PD is launched from a flip-flop just after edge n-1 it falls about 9.7 ns before edge n, so wake-up is about 9.7 ns, two cycles and one access time, about 32.7 ns at most. A read may be requested before PD falls: a system that raises EN and the address first, and holds them until READY is seen high, has its read accepted at n+2.
+
+Power-up
+--------
+
+VDD may ramp from 0 V with RST_N held low from the start. The sequencer's reset acts at the first rising edge of CLK while RST_N is low and puts it in its off state: header off, clamps and isolation on, precharge held and READY low. The periphery's own flip-flops power up in any state and are held quiet by PRE_HOLD. From the off state the macro wakes whenever PD is low, with the sequence above, so after power-up it always reaches a defined ready state.
+
+The array powers up in no defined state, and a word must be written before it is read. Every whole-macro testbench starts this way: VDD ramps from 0 V in 3 ns with every node at 0 V, RST_N is low from time zero, and the first two clock edges come while it is low. A testbench that reads retained data after a power-down first wakes once and writes that data.
+
+CADET contains no feedback amplifier and no self-biased block. The sense amplifier is a clocked latch and the rest of the periphery is static logic, so no stability or start-up row applies.
 
 Trim
 ----
 
-The trim code is sign-magnitude. Offset is the amount by which BL must exceed BLB for the sense amplifier to read one, and a positive code (TRIM3 low) loads the side that cancels a positive offset. The code is chosen for each column at tt, 1.2 V and 27 C, and then held at every corner.
+The trim code is sign-magnitude. The offset is the amount by which BL must exceed BLB for the sense amplifier to read one, and a positive code (TRIMc[3] low) loads the side that cancels a positive offset. Each integration node carries one divider per magnitude bit: a minimum MIM from the node to a middle net and a larger MIM from the middle net to VSS, with an NMOS that shorts the middle net to VSS. The code is chosen for each column at tt, 1.2 V and 27 C, and then held at every corner. The offset command finds it for each mismatch sample by a staircase search in one ngspice session, and then measures the offset at the corner with the code held.
 
-Layout
-------
+Figures
+-------
 
-One column is drawn by layout/cadet_column.tcl in Magic: eight bitcells under the kit's logic rules, the precharge, the write driver and the sense amplifier, which is a cell of its own. Measured on the drawn layout (make layout, and cadet_column.area_um2 in the last CI run), the column is 7.68 um wide and 114.1 um tall (876.4 um2), and the bitcell pitch is 7.4 by 3.05 um (22.6 um2). The sense amplifier takes 626.9 um2 of it, most of that in its trim MIMs. Its input pair and latch pairs are drawn as common-centroid or interdigitated pairs with dummies, and both trim banks are drawn alike. The array sits in n-wells on VDD, and the periphery in n-wells on VDDP.
+The corners are those of the specification. The read access and wake-up rows run ss at both temperature ends.
+
+====== ======== ======= ============= ==========================
+Corner Process  VDD     Temperature   Resistors and capacitors
+====== ======== ======= ============= ==========================
+tt     tt       1.2 V   27 C          typical
+ss     ss       1.08 V  -40 C         wcs
+ff     ff       1.32 V  105 C         bcs
+sf     sf       1.08 V  -40 C         typical
+fs     fs       1.08 V  105 C         typical
+====== ======== ======= ============= ==========================
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each row of the specification and of the project's own rows, with its limit and the worst figure over its corners and samples. The source column says whether the figure comes from the schematic, an extracted layout or the model. Where a schematic run includes a drawn cell, the cell is named (the macro runs with the extracted column, capacitance only, and the offset, trim and cell-margin benches with the extracted sense amplifier).
+
+.. include:: datasheet_rows.rst
+   :start-after: .. rows
+   :end-before: .. corners
+
+Figures by corner
+~~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_rows.rst
+   :start-after: .. corners
+   :end-before: .. measurements
+
+Read access
+~~~~~~~~~~~
+
+Read access at every corner of the access bench, from CLK at 50 % to the last Q bit at 50 % over reads that toggle every bit (schematic with the extracted column). The ss corner runs at -40 C as a corner and again at both temperature ends for the read_access row.
+
+.. image:: access_time.png
+   :width: 100%
+
+Offset and trim
+~~~~~~~~~~~~~~~
+
+Offset of the 20 fixed-seed mismatch samples, on the extracted sense amplifier. The offset before trim is measured at tt only, and the code found there is held at every corner. The solid lines are the ±12 mV limit and the dotted lines the ±6 mV stretch.
+
+.. image:: offset_trim.png
+   :width: 100%
+
+Power by block
+~~~~~~~~~~~~~~
+
+Average power of each block at tt over the access bench's alternating write and read cycles at 100 MHz. The split comes from a rerun of the access bench's tt deck with a 0 V ammeter in the supply of each group of blocks inside cadet_macro (make datasheet-power), and the rest is the macro's power less the blocks. The columns' share holds the precharge, the write drivers and the sense amplifiers on VDDP, and the array's is the cells on VDD.
+
+.. image:: power_split.png
+   :width: 100%
+
+Wake-up
+~~~~~~~
+
+The wake bench's measured wake at tt, from a rerun of its tt deck with the sequencer's outputs written out (make datasheet-wake). PD falls, segment 0 and then segment 1 of the header turn on, VDDP rises, ISO falls with READY, and the first read's data reaches Q.
+
+.. image:: wake_waveform.png
+   :width: 100%
+
+Column layout
+~~~~~~~~~~~~~
+
+One column is drawn by layout/cadet_column.tcl in Magic: eight bitcells under the kit's logic rules, the precharge, the write driver and the sense amplifier, which is a cell of its own. Its input pair and latch pairs are drawn as common-centroid or interdigitated pairs with dummies, and both trim banks are drawn alike. The array sits in n-wells on VDD and the periphery in n-wells on VDDP. The column's area is the column_area row.
 
 .. image:: column_layout.png
    :width: 100%
+
+Measurements
+------------
+
+Three small testbenches in benches/datasheet.toml report figures that no row judges. They run on the schematic cells (make datasheet-benches).
+
+Footer cell hold current
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+One cadet_bitcell holds a one with its wordline low and both bitlines held at VDD by a precharge cell on its own supply, and a copy of the cell with each footer's drain tied to its source stands beside it. Each cell has its own supply, precharge supply and ground. The cell's own current is taken from its supply, and the current from the bitlines flows through the off access device into the low node. The footers cut the cell's own leakage, and they gain most when hot, while the current from a high bitline through the long access device is the same with or without them.
+
+Array leakage in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro leaves the bitlines at the level of the empty VDDP in power-down. The header is off and its discharge device empties VDDP, the precharge PMOS gates sit on the dead control's outputs near 0 V, and the bitlines settle a few tens of mV above VDDP. The testbench builds one column from the leaf cells holding a checkerboard, with the header off, the wordlines clamped and the column controls from kit buffers on the empty VDDP. The array has its own supply and ground. A reference cell with both bitlines held at VDD gives the cells' own leakage, and eight times it is subtracted from the column's array current to give the leakage of the access devices from the high nodes into the low bitlines. Most of that current returns into the low nodes of the other cells through their access devices, so only a small part leaves the array for the periphery. When hot, most of the array's power-down current flows through the access devices, and the footers act only on the cells' own part. The figure for eight columns leaves out the header's off-current and the clamps, which the power_down_current row includes.
+
+Sense amplifier noise
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the input-referred noise of the clocked sense amplifier is an estimate from .noise. The method has three steps, all in one deck:
+
+#. One firing of cadet_sense_amp with both inputs at VDD - 25 mV, on the offset bench's bitline load, gives the integration time T from SAE at half the supply until an integration node has fallen by 0.4 V, about the threshold at which the latch NMOS take over.
+#. A copy of the input pair and tail at the amplifier's sizes is biased at the integration operating point: tail on, gates at VDD - 25 mV, and each integration node held at VDD - 0.2 V, halfway down its integration swing, by a testbench source through a 1 H inductor. The inductor carries the bias current and adds no noise, so only the pair and tail are seen. The .noise analysis refers the differential output noise to the input by the gain.
+#. The input-referred density is integrated from six decades below the integrator's noise bandwidth 1/(2T) up to it.
+
+The estimate leaves out the latch devices and the kickback of the inputs. It is far below the offset after trim, so it does not set the trim's residual.
+
+Measured figures
+~~~~~~~~~~~~~~~~
+
+.. include:: datasheet_rows.rst
+   :start-after: .. measurements
+
+Model
+-----
+
+The timed real-number SystemVerilog model carries each column's offset, trim step, access time and wake-up time from block simulations at each corner. Its results are not available yet, and the figures below will be filled in from its runs.
+
+================================================================ ========================= ===========
+Figure                                                           Value                     Run
+================================================================ ========================= ===========
+random-address run of 10,000 accesses, read errors               (model result pending)    (pending)
+random-address run, worst read access                            (model result pending)    (pending)
+production trim over 1,000 columns, largest offset after trim    (model result pending)    (pending)
+production trim, columns outside ±12 mV                          (model result pending)    (pending)
+read access of the model against the transistors                 the model_agreement row   (pending)
+================================================================ ========================= ===========
+
+Regenerating the datasheet
+--------------------------
+
+The tables and plots come from a run folder by command, and none of their figures is typed in. From a finished ``signoff run signoff/cadet.toml``:
+
+* ``make datasheet-benches`` runs the three measurements of benches/datasheet.toml at tt and ff.
+* ``make datasheet-power`` reruns the access bench's tt deck from the run folder with the block ammeters.
+* ``make datasheet-wake`` runs the wake bench at tt and reruns its deck with the sequencer's outputs written out.
+* ``make datasheet`` writes datasheet_rows.rst with scripts/datasheet_table.py and the plots with scripts/plot_datasheet.py.

@@ -1,0 +1,3 @@
+* cadet_column, extracted by Magic
+.subckt cadet_column A B
+.ends

@@ -1,0 +1,3 @@
+* cadet_sense_amp.schematic
+.subckt cadet_sense_amp A B
+.ends
