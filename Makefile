@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON_EXE ?= python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 
 BUILD := build
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -78,17 +78,23 @@ trim-sweep: all
 wake-crossings: all
 	signoff sim signoff/cadet.toml wake --corner sf,fs
 
-# the model's long runs: random accesses against a reference memory, and a production trim
+# the model's long runs on the parameter files of a finished signoff run (the plan's budgets where there is none):
+# random accesses against a reference memory at every corner, and a production trim of 1024 columns
+MODEL_RUN ?= $(BUILD)/signoff/cadet/spec
+MODEL_CORNERS := tt ss ff sf fs
 model-random: rtl
 	@mkdir -p $(BUILD)/model
 	iverilog -g2012 -o $(BUILD)/model/random.vvp model/cadet_macro_model.sv rtl/cadet_sequencer.sv model/cadet_model_random_tb.sv
-	vvp -n $(BUILD)/model/random.vvp +accesses=10000 +seed=1 $(if $(MODEL_PARAMS),+params=$(MODEL_PARAMS)) | tee $(BUILD)/model/random.log
-	@grep -q '^failures 0$$' $(BUILD)/model/random.log
+	@for corner in $(MODEL_CORNERS); do \
+	    params=$(MODEL_RUN)/model/$$corner/model_parameters.txt; \
+	    if [ -f $$params ]; then plusarg=+params=$$params; else plusarg=; echo "no $$params: the plan's budgets"; fi; \
+	    echo "== $$corner"; \
+	    vvp -n $(BUILD)/model/random.vvp +accesses=10000 +seed=1 $$plusarg | tee $(BUILD)/model/random_$$corner.log; \
+	    grep -q '^failures 0$$' $(BUILD)/model/random_$$corner.log || exit 1; \
+	done
 
-MODEL_VALUES ?= $(BUILD)/signoff/cadet/spec/values.csv
-model-trim: all
-	signoff sim signoff/cadet.toml model --corner tt,ss,ff,sf,fs --out $(BUILD)/model/corners
-	python3 model/production_trim.py --values $(MODEL_VALUES) --columns 1024 --params $(foreach corner,tt ss ff sf fs,$(corner)=$(BUILD)/model/corners/spec/model/$(corner)/model_parameters.txt)
+model-trim:
+	python3 model/production_trim.py --values $(MODEL_RUN)/values.csv --columns 1024 --params $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RUN)/model/$(corner)/model_parameters.txt)
 
 # the sequencer's testbench and reset test, and its OpenROAD flow
 sequencer: rtl
@@ -109,7 +115,7 @@ datasheet-power:
 
 datasheet-wake: all
 	signoff sim signoff/cadet.toml wake --corner tt --at temp=27 -j 1 --out $(DATASHEET)/wake_run
-	python3 scripts/plot_datasheet.py rerun-wake $(DATASHEET)/wake_run/spec/wake/tt --work $(DATASHEET)/wake
+	python3 scripts/plot_datasheet.py rerun-wake $(DATASHEET)/wake_run/spec/wake/tt_temp_27.0 --work $(DATASHEET)/wake
 
 datasheet: setup
 	@bash scripts/setup.sh matplotlib

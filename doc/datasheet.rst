@@ -234,7 +234,7 @@ Three small testbenches in benches/datasheet.toml report figures that no row jud
 Footer cell hold current
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-One cadet_bitcell holds a one with its wordline low and both bitlines held at VDD by a precharge cell on its own supply, and a copy of the cell with each footer's drain tied to its source stands beside it. Each cell has its own supply, precharge supply and ground. The cell's own current is taken from its supply, and the current from the bitlines flows through the off access device into the low node. The footers cut the cell's own leakage, and they gain most when hot, while the current from a high bitline through the long access device is the same with or without them.
+One cadet_bitcell holds a one with its wordline low and both bitlines held at VDD by a precharge cell on its own supply, and a copy of the cell with each footer's drain tied to its source stands beside it. Each cell has its own supply, precharge supply and ground. The cell's own current is taken from its supply, and the current from the bitlines flows through the off access device into the low node. The current from the bitlines leaves out the precharge's own gate current (about 11 pA at tt), which has a source of its own. The cell ground column is what reaches the cell's ground. The footers cut the cell's own leakage, and they gain most when hot, while the current from a high bitline through the long access device is the same with or without them.
 
 Array leakage in power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -261,17 +261,85 @@ Measured figures
 Model
 -----
 
-The timed real-number SystemVerilog model carries each column's offset, trim step, access time and wake-up time from block simulations at each corner. Its results are not available yet, and the figures below will be filled in from its runs.
+model/cadet_macro_model.sv is a timed real-number model of cadet_macro with the same pins, and the periphery rail (VDDP) and the split at SAE as real outputs. At every corner the model bench of the signoff run takes its figures from block simulations through the kit's models: the path from CLK to the wordline and to SAE (control and decoder, SAE loaded by the eight sense amplifiers), the bitline split rate and the SAE-to-Q delay (a column with its decoder, output latch and Q load), the header's rail rise and fall, and the sense amplifier's offset and trim step (the offset command's deck on nominal devices, so every column takes the nominal offset of its corner). A read returns the stored bit when the split at SAE, less the column's offset after trim, has the right sign, and Q changes one column access time after the edge. An access while the rail is down or clamped, a clamp that rises during a wordline, and a header that turns off or on with the clamps low make the data unknown, so a slip of the sequencer shows in the data.
 
-================================================================ ========================= ===========
-Figure                                                           Value                     Run
-================================================================ ========================= ===========
-random-address run of 10,000 accesses, read errors               (model result pending)    (pending)
-random-address run, worst read access                            (model result pending)    (pending)
-production trim over 1,000 columns, largest offset after trim    (model result pending)    (pending)
-production trim, columns outside ±12 mV                          (model result pending)    (pending)
-read access of the model against the transistors                 the model_agreement row   (pending)
-================================================================ ========================= ===========
+In the same run a short transistor read of the whole macro (power-up, two writes, two reads that toggle every bit, with the drawn column extracted) is compared with the model's read of the same pattern. The model bench took about 77 s of CPU a corner.
+
+.. list-table:: Model against the transistors, signoff run of commit 334a40a
+   :header-rows: 1
+
+   * - Corner
+     - Model access (ns)
+     - Transistor access (ns)
+     - Error (%)
+     - Offset, nominal (mV)
+     - Trim step (mV)
+   * - tt
+     - 1.567
+     - 1.605
+     - 2.39
+     - -0.05
+     - 3.79
+   * - ss
+     - 2.458
+     - 2.605
+     - 5.63
+     - -2.40
+     - 2.80
+   * - ff
+     - 1.165
+     - 1.201
+     - 3.00
+     - 4.60
+     - 4.72
+   * - sf
+     - 1.894
+     - 1.980
+     - 4.35
+     - -1.92
+     - 2.92
+   * - fs
+     - 2.078
+     - 2.133
+     - 2.56
+     - 2.76
+     - 3.64
+
+Two longer runs use the model on the parameter files of that signoff run (make model-random and make model-trim).
+
+The random run drives the model and rtl/cadet_sequencer.sv with 10,000 accesses at random addresses and data (4,934 writes, 5,066 reads and 98 power-down cycles, seed 1) and checks every read against a reference memory. It read no word wrong at any of the five corners.
+
+The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (1.28 mV and 10.08 mV), chooses each column's code at tt on the model's tt step, and holds it at every corner, where the nominal offset and the step are the model's figures for that corner. The trim is linear in the code, with one step a corner, so it leaves out the alternating steps of bit 0 and the spread of the step between samples.
+
+.. list-table:: Production trim of 1,024 model columns
+   :header-rows: 1
+
+   * - Corner
+     - Inside ±12 mV (%)
+     - Worst after trim (mV)
+     - Spread after trim, sigma (mV)
+   * - tt
+     - 100
+     - 2.33
+     - 1.11
+   * - ss
+     - 100
+     - -11.36
+     - 2.79
+   * - ff
+     - 99.90
+     - 12.68
+     - 2.81
+   * - sf
+     - 100
+     - -10.01
+     - 2.49
+   * - fs
+     - 100
+     - 6.21
+     - 1.14
+
+The chosen codes have a mean of 0.32 and a standard deviation of 2.68 codes, and 15 of the 1,024 columns take a full code (±7). One column misses the ±12 mV row at ff, where the step is 4.72 mV against 3.79 mV at tt, so a column trimmed near full code at tt overshoots when hot and fast. The 20-sample offset row cannot show a yield of this order. It is an estimate from the linear model, not a transistor result.
 
 Regenerating the datasheet
 --------------------------
@@ -281,4 +349,5 @@ The tables and plots come from a run folder by command, and none of their figure
 * ``make datasheet-benches`` runs the three measurements of benches/datasheet.toml at tt and ff.
 * ``make datasheet-power`` reruns the access bench's tt deck from the run folder with the block ammeters.
 * ``make datasheet-wake`` runs the wake bench at tt and reruns its deck with the sequencer's outputs written out.
+* ``make model-random`` and ``make model-trim`` run the model's long runs on the run's parameter files.
 * ``make datasheet`` writes datasheet_rows.rst with scripts/datasheet_table.py and the plots with scripts/plot_datasheet.py.

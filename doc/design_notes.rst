@@ -43,7 +43,7 @@ Unskewed isolation delay
    Plain delay inverters turned the pass devices off about 60 ps after SAE, once the channel had formed, and the high bitline still fell 0.28 V at tt. Skewed inverters (a strong pull-down, then a strong pull-up) cut this to 0.19 V, at 16 ps more decision time at tt and 35 ps more at ss.
 
 Trim step with one divider per weight
-   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca give 3.6 to 3.8 mV on the schematic, and 2.6 to 2.9 mV on the drawn amplifier, whose integration nodes carry about 14 fF of wiring each. Bit 0 is weaker than a binary weight (about 3.2 mV against 3.9 mV), so the steps alternate between 3.0 and 4.7 mV, and the sweep stays monotonic.
+   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca give 3.6 to 3.8 mV on the schematic. On the drawn amplifier, whose integration nodes carry about 14 fF of wiring each, the mean step from code 0 to the full code is 2.6 to 2.9 mV, and the step from codes +3 and -3 (the trim_step row) is about 3.8 mV at tt. Bit 0 is weaker than a binary weight (about 3.2 mV against 3.9 mV), so the steps alternate between 3.0 and 4.7 mV, and the sweep stays monotonic.
 
 Energy window
    The block bench first integrated the supply current across the trim-code change, which read 16 fJ high on one firing. The windows now leave the change out.
@@ -134,6 +134,57 @@ Operating point of the whole macro
 
 Co-simulation from a zero start
    Started with uic, the d_cosim sequencer in the wake bench of the first cut kept all its outputs but one at their initial 0, so the header was on through the off cycles. RST_N then came from a launch flip-flop, which ramped up in whatever state it took. RST_N now comes from a kit buffer and is low from time zero, and the sequencer's reset branch acts at the first rising edge of CLK while RST_N is low. Every whole-macro bench now starts from a power-up ramp with uic, and the wake bench at tt read 0.013 uA in power-down with the header off.
+
+Model and sequencer
+-------------------
+
+SAE load in the model's control deck
+   The control block bench's 38 fF estimate on SAE put SAE 0.16 ns early against the whole macro at tt (0.88 against 1.04 ns), and the model's access came out 15.5 % short of the transistor read. The model's control deck now loads SAE with the eight sense amplifiers, and clock to SAE reads 1.028 ns against 1.037 ns in the macro.
+
+Schematic column in a command bench
+   Without cadet_column in the model bench's cell list the netlist carried no drawn column, and the bench fell back to the schematic column, which lost its wire loads when the column was drawn. The split rate then read 676 mV/ns against 476 mV/ns. The model bench lists cadet_column, and includes the schematic column only when the netlist has none.
+
+Wordline and SAE spacing in the column deck
+   A kit buffer rose the wordline far faster than the decoder does, so the decoder now drives the model's column deck. Its delay then put SAE only 0.12 ns after the wordline, for a 10 mV split. The deck moves the SAE source by the measured miss and runs again until the spacing matches the control deck's within 20 ps, which takes one or two runs.
+
+Print step in the block decks
+   A 5 ps print step in ``.tran`` also caps the time step, and the control deck took 31 s. With 0.1 ns it takes 8.5 s.
+
+Forked tasks in Icarus
+   Forking a task per column from an automatic task shared its arguments, so only column 7 came up, and Icarus refuses automatic declarations inside a fork. Each column of the model now has its own generate block, woken by an event.
+
+String case in Icarus
+   A case statement on a string stopped vvp with "%cmp/u operand width mismatch". The model matches its parameter names with if and ==.
+
+Header at time zero in the model
+   The model's ``always @(HDR_N)`` missed the value set at time zero, so the rail never rose. The model evaluates the header once its figures are loaded.
+
+Power grid on a small core
+   A 53 um core stopped the sequencer's flow at the power grid (PDN-0185), because the platform's TopMetal1 stripes need a wider core. The core is 76.8 by 75.6 um in a 113.4 um die, at about 14 % utilisation.
+
+Slack at each corner
+   The flow's final timing report gives only the worst slack over both corners. The flow script takes the slack of each path group at each corner inside the final report's session, once the routed SPEF is read, with the derate of the SDC applied.
+
+Zero-width pulses in Icarus
+   An OR of two registers that change in opposite directions on one edge shows no pulse in Icarus, so the testbench's glitch check catches only a change away from an output's own edge, or two changes in one time step. Freedom from glitches rests on each gated output (CLAMP, PRE_HOLD, HDR_N[1]) combining registers clocked on opposite edges, which only a gate-level run could show.
+
+X-optimism in the reset test
+   With READY's reset removed from a copy of the sequencer, the reset test still passed, because at the first edge the unknown state fell to the default branch of the case, which gave READY 0. The test also fails when an output is already known before the first edge, which shows that it starts from unknown state, but a missing reset on an output decoded from a case can still hide. Every output register of the sequencer keeps an explicit reset value for this reason.
+
+Datasheet measurements
+----------------------
+
+Noise measures in a control block
+   ngspice 45 rejects ``.meas noise`` (unrecognized analysis type), and the results of dot measures are not vectors in the control language. The noise deck measures the integration time with the control language's meas and runs noise from ``.control`` with the band that it computes.
+
+Noise band cut short by the sweep grid
+   A decade sweep stops at the last grid point below its stop frequency. From 1 kHz to 2.5 GHz at 20 points a decade it stopped at 2.24 GHz and read a resistor's known noise 5 % low. The sweep now starts exactly six decades below the band edge.
+
+Circulating access current counted as the cells'
+   With the bitlines near 0 V in power-down, the high nodes' access current flows through the bitlines into other cells' low nodes and reaches the array ground. Taking that ground current as the cells' own leakage gave an access share of 7.5 % at ff. A reference cell with its bitlines at VDD now gives the cells' own leakage, and the access share reads 88.5 %.
+
+No measures with a raw file
+   ngspice in batch mode with ``-r`` runs no ``.measure``, so the wake rerun for the datasheet's plot prints no wake_ns. The datasheet takes wake_ns from the run that the rerun copied.
 
 Layout
 ------

@@ -19,7 +19,7 @@ Findings
      - high
      - An access accepted at the edge that samples PD high was cut: the clamps and precharge hold rose during its wordline and isolation forced Q low before its data arrived.
      - The sequencer lowers READY at m, raises CLAMP and PRE_HOLD at the falling edge after m, ISO at m+1 and the header at m+2 (rtl/cadet_sequencer.sv).
-     - Read case: the macro bench accepts its last inverse read at m, and that read's eight bits count in bits_correct at every corner. Write case: the entry_write bench writes 0x3C over 0xC3 at m and reads it after wake, as the project's own row entry_write at ss and sf. The sequencer bench's assertion that CLAMP and PRE_HOLD never rise during an accepted access is open, because that bench is not built yet. In the last CI run the macro bench read all 192 bits at every corner, and the entry_write row met 16 of 16 bits at ss and sf.
+     - Read case: the macro bench accepts its last inverse read at m, and that read's eight bits count in bits_correct at every corner. Write case: the entry_write bench writes 0x3C over 0xC3 at m and reads it after wake, as the project's own row entry_write at ss and sf. The sequencer's testbench (benches/sequencer, row sequencer_bench) accepts a write and, apart, a read at m, and fails if CLAMP and PRE_HOLD rise within 5 ns of an accepted access or ISO within 10 ns, and if the model's data is lost. In the last CI run the macro bench read all 192 bits at every corner, and the entry_write row met 16 of 16 bits at ss and sf.
    * - R2
      - high
      - Latches transparent while CLK was low let a new word's data reach the old wordline, and a chain gated at its output fired the sense amplifiers in a write.
@@ -54,7 +54,7 @@ Findings
      - medium
      - Offset by bisection and the other benches came to about 25 minutes of CI on 8 cores.
      - The offset command takes one transient per offset, a staircase that fires the amplifier at each step.
-     - The whole .ci/run in a clean clone on 8 cores with an empty HOME took 1133 s, and its processes used 8,748 s of CPU (user and system time, about 2.4 CPU-hours). The macro configuration's spec check took 1087 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the offset and trim-step commands from their run folders' times): macro 2835 s over five corners (about 9.5 minutes a run), access 1692 s over seven runs (about 4 minutes), wake 438 s over three, entry_write 289 s over two, cell margins 1215 s over 120 runs (about 10 s a run), offset 2161 s over 100 runs (about 22 s a run), trim step 12 s. The fault trim_sign took 18 s and the drawn column's configuration about 20 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. A CI run before it, with the benches as they were, took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time).
+     - The whole .ci/run in a clean clone of commit 334a40a on 8 cores with an empty HOME took 1159 s, and its processes used 8,970 s of CPU (user and system time, about 2.5 CPU-hours). The macro configuration's spec check took 1114 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the command benches from their own cpu_s figures or their run folders' times): macro 2760 s over five corners (about 9.2 minutes a run), access 1673 s over seven runs (about 4 minutes), wake 418 s over three, entry_write 293 s over two, cell margins 1195 s over 120 runs (about 10 s a run), offset 2090 s over 100 runs (about 21 s a run), trim step 11 s, model 383 s over five corners (about 77 s a corner, inside its 3-minute line), the sequencer's testbench and reset test 0.2 s, and the sequencer's flow 62 s of CPU (79 s of wall time, one thread). The three faults of the macro configuration (trim_sign, model_step, sequencer) took 19 s of wall time together, and the drawn column's configuration with its fault about 20 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. A CI run before the benches were shortened took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time).
    * - S1
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
@@ -85,12 +85,12 @@ Findings
      - medium
      - With own flip-flops the whole macro found no operating point, and a start from zero left the co-simulated sequencer's outputs at their initial values.
      - Every whole-macro bench starts from a power-up ramp of VDD with uic, RST_N from a buffer that is low from time zero, and the sequencer's reset acting at the first clock edge while RST_N is low. PRE_HOLD holds the control quiet until the sequencer releases it.
-     - The macro, access, wake and entry_write benches at their corners in the last CI run. The Icarus reset test from unknown state is not built yet and stands in the open items.
+     - The macro, access, wake and entry_write benches at their corners in the last CI run. The Icarus reset test (row sequencer_reset) starts every register unknown, holds RST_N low from time zero without a falling edge, and counts unknown outputs after the first edge in reset and after release. It also fails when an output is known before the first edge. It cannot see a missing reset on an output decoded from a case statement, because Icarus resolves an unknown state through the default branch (design notes, X-optimism in the reset test).
    * - R13
      - medium
      - CI took 1545 s on 8 cores, about 3 CPU-hours, before the column, model, sequencer bench, flow and faults were added.
-     - Each planted fault is aimed at a row of one or two runs (trim_step at tt, the column's LVS). The offset bench's idle cells are kit capacitors, the capture flip-flops are gone from the whole-macro benches, and the access, macro and cell-margin benches are shorter (design notes, CI time).
-     - The CPU time of each bench from the last CI run, under R8. The last CI run took 1133 s on 8 cores and about 2.4 CPU-hours, inside both lines. The model, the sequencer bench and the flow are not built yet, and their CPU is still to be added.
+     - Each planted fault is aimed at a row of one or two runs (trim_step at tt for the trim sign and the trim weight, sequencer_bench for the sequencer, the column's LVS). The offset bench's idle cells are kit capacitors, the capture flip-flops are gone from the whole-macro benches, and the access, macro and cell-margin benches are shorter (design notes, CI time).
+     - The CPU time of each bench and fault from the last CI run, under R8. The last CI run, with the model, the sequencer's testbenches, the flow and all four faults, took 1159 s on 8 cores and about 2.5 CPU-hours, inside both lines.
    * - R14
      - low
      - The decoder's drivers were sized for a 7 fF wordline.
@@ -115,7 +115,7 @@ Findings
      - medium
      - The CPU lines of the revised plan did not sum to less than 3 CPU-hours.
      - One table of CPU lines in the plan, and benches held to them where the design allowed.
-     - See R8 and R13. The macro, access and wake benches are at or near their lines; the cell-margin bench and the offset command are over theirs.
+     - See R8 and R13. The macro, access and wake benches are at or near their lines and the model bench well inside its 3 minutes a corner (about 77 s). The cell-margin bench and the offset command are over theirs.
    * - R19
      - medium
      - Decoder, wordline and a full-load replica wordline would take 13 to 15 uW against 6 uW.

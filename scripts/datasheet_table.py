@@ -147,10 +147,19 @@ def extracted_cells(spec_dir, bench):
     return re.findall(r"(?m)^\* (\w+), extracted by", runs[0].read_text())
 
 
+# command benches that simulate no corner: their source, and where their figure is taken
+LOGIC_SOURCES = {
+    "sequencer": ("RTL in Icarus", "no corner"),
+    "flow": ("routed layout", "slow and fast Liberty"),
+}
+
+
 def source_text(spec, netlist, spec_dir):
     bench = spec["figure"].split(".")[0]
     if bench == "model":
         return "model"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench][0]
     if netlist == "configured":
         return "layout"
     cells = extracted_cells(spec_dir, bench)
@@ -207,6 +216,9 @@ def table_rows(specs, values, pending, spec_dir, root):
             if len(found) > 1 and len({item[1] for item in found}) == 1:
                 row["where"] = f"all {len(found)} runs"
             row["source"] = source_text(spec, netlist, spec_dir)
+            bench = spec["figure"].split(".")[0]
+            if bench in LOGIC_SOURCES:
+                row["where"] = LOGIC_SOURCES[bench][1]
         rows.append(row)
     return rows
 
@@ -235,8 +247,8 @@ BY_CORNER = (("access", "access_ns", "Access (ns)"), ("access", "split_mv", "Spl
 MEASUREMENTS = {
     "hold": ("Hold current of one cell with both bitlines at VDD and the wordline low (pA)",
              (("own_footer_pa", "Own, footers"), ("bitlines_footer_pa", "From bitlines, footers"),
-              ("hold_footer_pa", "Total, footers"), ("own_plain_pa", "Own, no footers"),
-              ("bitlines_plain_pa", "From bitlines, no footers"), ("hold_plain_pa", "Total, no footers"),
+              ("hold_footer_pa", "Cell ground, footers"), ("own_plain_pa", "Own, no footers"),
+              ("bitlines_plain_pa", "From bitlines, no footers"), ("hold_plain_pa", "Cell ground, no footers"),
               ("own_ratio", "Own, footers over none"))),
     "array_leakage": ("One column in power-down, with VDDP discharged and the wordlines clamped",
                       (("pd_bitline_mv", "Bitlines (mV)"), ("pd_array_na", "Array (nA)"),

@@ -7,7 +7,7 @@ PYTHON_EXE="${PYTHON_EXE:-/opt/eda/bin/python3}"
 missing=0
 
 # tools that come with the machine
-for tool in ngspice xschem iverilog vvp magic klayout signoff python3; do
+for tool in ngspice xschem iverilog vvp magic klayout openroad yosys signoff python3; do
     if ! command -v "$tool" >/dev/null; then
         echo "setup: $tool is not on PATH; the project needs it and cannot install it" >&2
         missing=1
@@ -19,6 +19,10 @@ if [ ! -f /usr/local/lib/ngspice/ivlng.so ]; then
 fi
 if [ ! -d "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice" ] || [ ! -f "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ]; then
     echo "setup: the ihp-sg13g2 kit is not under PDK_ROOT=$PDK_ROOT (set PDK_ROOT to the folder that holds ihp-sg13g2)" >&2
+    missing=1
+fi
+if [ ! -f "${FLOW_HOME:-/opt/orfs/flow}/Makefile" ]; then
+    echo "setup: the OpenROAD flow is not in FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}; the sequencer's flow needs it" >&2
     missing=1
 fi
 if ! "$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null; then

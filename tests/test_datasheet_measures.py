@@ -8,14 +8,16 @@ VDD = 1.2
 BOLTZMANN = 1.380649e-23
 
 
-def hold_deck(footer=(1.2e9, 2.4e9), plain=(0.6e9, 4.8e9), drop=None):
-    """Each cell's own supply and its bitline supply feed its ground through resistors (own, bitlines)."""
+def hold_deck(footer=(1.2e9, 2.4e9), plain=(0.6e9, 4.8e9), drop=None, gate=4.8e9):
+    """Each cell's own supply and its bitline supply feed its ground through resistors (own, bitlines), and the
+    bitline supply also feeds the precharge gate through a third (250 pA by default)."""
     lines = ["hold measures, synthetic", f".param vdd={VDD} t_hold_from=1n t_hold_to=2n"]
     for cell, (own, bitlines) in (("footer", footer), ("plain", plain)):
         sources = [f"vcell_{cell} vdd_{cell} 0 {{vdd}}", f"vpre_{cell} pre_{cell} 0 {{vdd}}",
-                   f"vss_{cell} gnd_{cell} 0 0"]
+                   f"vss_{cell} gnd_{cell} 0 0", f"vgate_{cell} gate_{cell} 0 0"]
         lines += [line for line in sources if line.split()[0] != drop]
-        lines += [f"rown_{cell} vdd_{cell} gnd_{cell} {own}", f"rbit_{cell} pre_{cell} gnd_{cell} {bitlines}"]
+        lines += [f"rown_{cell} vdd_{cell} gnd_{cell} {own}", f"rbit_{cell} pre_{cell} gnd_{cell} {bitlines}",
+                  f"rgate_{cell} pre_{cell} gate_{cell} {gate}"]
     lines += [f".include {MEAS / 'datasheet_hold.inc'}", ".tran 10p 2n", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -33,6 +35,18 @@ def test_hold_currents_of_known_loads():
 def test_hold_ratio_follows_the_cells():
     values = run(hold_deck(footer=(0.6e9, 2.4e9), plain=(1.2e9, 4.8e9)))
     assert values["own_ratio"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_hold_leaves_the_precharge_gate_out():
+    values = run(hold_deck(gate=1.2e9))
+    assert values["bitlines_footer_pa"] == pytest.approx(500, rel=1e-3)
+    assert values["bitlines_plain_pa"] == pytest.approx(250, rel=1e-3)
+    assert values["hold_footer_pa"] == pytest.approx(1500, rel=1e-3)
+
+
+def test_hold_without_a_gate_source_fails():
+    with pytest.raises(SimulationFailed):
+        run(hold_deck(drop="vgate_footer"))
 
 
 def test_hold_without_a_ground_source_fails():

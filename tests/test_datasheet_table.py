@@ -95,6 +95,15 @@ def test_source_names_the_extracted_cell(project):
     assert rows["offset_after_trim"]["source"] == "schematic"
 
 
+def test_logic_rows_name_their_source(project):
+    _, rows = rows_of(project)
+    assert rows["sequencer_bench"]["source"] == "RTL in Icarus"
+    assert rows["sequencer_bench"]["where"] == "no corner"
+    assert rows["flow_hold_slack"]["source"] == "routed layout"
+    assert rows["flow_hold_slack"]["where"] == "slow and fast Liberty"
+    assert rows["flow_hold_slack"]["worst"] == "0.0737 ns"
+
+
 def test_other_open_items_are_listed(project):
     text, _ = rows_of(project)
     assert "``fault_model_step``: not built" in text

@@ -46,3 +46,16 @@ figure = "model.access_error_pct"
 max = 15
 unit = "%"
 about = "Model against transistors"
+
+[[spec]]
+name = "sequencer_bench"
+figure = "sequencer.failures"
+max = 0
+about = "Sequencer bench"
+
+[[spec]]
+name = "flow_hold_slack"
+figure = "flow.hold_slack_ns"
+min = 0
+unit = "ns"
+about = "Hold slack"

@@ -22,7 +22,7 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1133 s on 8 cores and about 2.4 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. Each figure is the worst over the corners and samples that its row names.
+The figures come from `.ci/run` in a clean clone of commit 334a40a on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1159 s on 8 cores and about 2.5 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. The model row compares the model with a transistor read of the macro, the sequencer rows come from Icarus, and the flow rows from the routed sequencer. Each figure is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -49,12 +49,18 @@ The figures come from `.ci/run` in a clean clone on 25 December 2026 (`signoff r
 | The same at ff, 1.08 V (own row) | at least 1.5 | 2.49 | ff, 1.08 V, sample 9 | schematic | met |
 | Cell read disturb (own row) | at least 0 mV | 386 mV | fs, sample 2 | schematic | met |
 | Column read delay (column configuration) | at most 400 ps | 289 ps | fs | extracted column | met |
+| Model read access against the transistors | at most 15 % | 5.63 % | ss | model, extracted column | met |
+| Sequencer testbench failures | 0 | 0 | | RTL in Icarus | met |
+| Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
+| Sequencer setup slack, 100 MHz, 5 % derate | at least 0 ns | 1.93 ns | slow Liberty | routed layout | met |
+| Sequencer hold slack, 5 % derate | at least 0 ns | 0.074 ns | fast Liberty | routed layout | met |
+| Sequencer detailed-route violations | 0 | 0 | | routed layout | met |
 
-The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign fault is caught by the trim-step row. The model, the sequencer's bench and reset test and its flow are not built yet, and stand in [signoff/pending](signoff/pending) with every miss above. CI is inside its lines of 30 minutes on 8 cores and 3 CPU-hours, with the split by bench in the design review under R8. The trim step per code at tt, from code 0 to the full code, is 2.6 to 3.0 mV over the 20 samples on the drawn sense amplifier. The offset samples are a new draw since the offset bench's idle cells became kit capacitors (design notes, Column load in the offset bench).
+The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign and trim-weight faults are caught by the trim-step row, and the planted sequencer fault (ISO released at the wake edge) by the sequencer testbench. Only the average power and read swing rows stay open, in [signoff/pending](signoff/pending). CI is inside its lines of 30 minutes on 8 cores and 3 CPU-hours, with the split by bench in the design review under R8. The trim step per code at tt, from code 0 to the full code, is 2.6 to 3.0 mV over the 20 samples on the drawn sense amplifier. The model's long runs (10,000 random accesses at each corner and a production trim of 1,024 columns) are in the datasheet.
 
 ## Tools
 
-The project needs the machine's ngspice 45 (with OSDI and the Icarus bridge of d_cosim), xschem, Icarus Verilog, Magic, KLayout with its Python module (in `$PYTHON_EXE`), Python 3 with pytest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, [signoff/pending](signoff/pending).
+The project needs the machine's ngspice 45 (with OSDI and the Icarus bridge of d_cosim), xschem, Icarus Verilog, Magic, KLayout with its Python module (in `$PYTHON_EXE`), OpenROAD with the stock flow in `$FLOW_HOME` (the sequencer's flow), Python 3 with pytest (and matplotlib for the datasheet's plots), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `scripts/setup.sh`, which the make targets below call first, stops with a message naming whatever of these is missing, and installs pytest and matplotlib from PyPI when they are needed and absent. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items, [signoff/pending](signoff/pending).
 
 ## Use
 
@@ -66,7 +72,7 @@ All tests, the measurement tests and then `signoff run` on every configuration:
 
     make check
 
-`make blocks BLOCK=column CORNER=ss` runs one block bench (column, control, sense_amp) while designing. `make layout` draws the column into build/layout, `make layout-rules` measures LU.b and the wide-metal spacing on it, and `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives. CI runs `.ci/run`, which checks the tools, builds everything from source and calls `make check`.
+`make blocks BLOCK=column CORNER=ss` runs one block bench (column, control, sense_amp) while designing. `make layout` draws the column into build/layout, `make layout-rules` measures LU.b and the wide-metal spacing on it, and `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives. `make sequencer` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through the OpenROAD flow. After a `signoff run`, `make model-random` runs 10,000 random accesses on the model at each corner's figures, `make model-trim` trims 1024 model columns, and `make datasheet-benches datasheet-power datasheet-wake datasheet` make the datasheet's measurements, tables and plots. CI runs `.ci/run`, which checks the tools, builds everything from source and calls `make check`.
 
 ## Layout of the sources
 
@@ -75,9 +81,10 @@ All tests, the measurement tests and then `signoff run` on every configuration:
 | xschem/ | leaf cells, one schematic a cell; the sense amplifier, control, decoder and clamps are typed out by the gen_*.py scripts beside them |
 | spice/ | cadet_column and cadet_macro |
 | layout/ | the Magic Tcl script that draws the column, its sense amplifier as a cell of its own, and the plot script |
-| scripts/ | the measurement of LU.b and the wide-metal spacing rules on a GDS |
+| scripts/ | the tool and package check, the measurement of LU.b and the wide-metal spacing rules on a GDS, and the datasheet's table and plot scripts |
 | rtl/ | cadet_sequencer.sv |
-| benches/ | macro, access, wake, entry_write, cell-margin and column-read decks, the offset and trim-step command, block benches and the crossings configuration, shared measures in meas/ and stimulus vectors with their generator in vectors/ |
+| model/ | the timed real-number model cadet_macro_model, its read and random-access testbenches, and the production trim |
+| benches/ | macro, access, wake, entry_write, cell-margin and column-read decks, the offset and trim-step command, the model command with its block decks, the sequencer's testbenches in sequencer/ and its flow in flow/, block benches, the crossings configuration and the datasheet's measurements in datasheet/, shared measures in meas/ and stimulus vectors with their generator in vectors/ |
 | tests/ | measurement tests (pytest) and the planted faults in faults/ |
 | signoff/ | the macro's configuration, the drawn column's configuration, the locked limits and the open items |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet with its generated tables and plots, design review and design notes |
