@@ -173,7 +173,7 @@ fs     fs       1.08 V  105 C         typical
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each row of the specification and of the project's own rows, with its limit and the worst figure over its corners and samples. The source column says whether the figure comes from the schematic, an extracted layout or the model. Where a schematic run includes a drawn cell, the cell is named (the macro runs with the extracted column, capacitance only, and the offset, trim and cell-margin benches with the extracted sense amplifier).
+Each row of the specification and of the project's own rows, with its limit and the worst figure over its corners and samples. The source column says whether the figure comes from the schematic, an extracted layout or the model. signoff's values.csv gives schematic as the netlist of every transistor row, so the table reads the drawn cells of each bench from its runs' cells.spice. Where a schematic run includes a drawn cell, the cell is named (the macro runs with the extracted column, capacitance only, and the offset, trim and cell-margin benches with the extracted sense amplifier).
 
 .. include:: datasheet_rows.rst
    :start-after: .. rows
@@ -262,6 +262,8 @@ Model
 -----
 
 model/cadet_macro_model.sv is a timed real-number model of cadet_macro with the same pins, and the periphery rail (VDDP) and the split at SAE as real outputs. At every corner the model bench of the signoff run takes its figures from block simulations through the kit's models: the path from CLK to the wordline and to SAE (control and decoder, SAE loaded by the eight sense amplifiers), the bitline split rate and the SAE-to-Q delay (a column with its decoder, output latch and Q load), the header's rail rise and fall, and the sense amplifier's offset and trim step (the offset command's deck on nominal devices, so every column takes the nominal offset of its corner). A read returns the stored bit when the split at SAE, less the column's offset after trim, has the right sign, and Q changes one column access time after the edge. An access while the rail is down or clamped, a clamp that rises during a wordline, and a header that turns off or on with the clamps low make the data unknown, so a slip of the sequencer shows in the data.
+
+Two of the model's figures are known to stand apart from the whole macro. The header deck carries the header and its own decap on VDDP but not the periphery's capacitance, so the model's rail rise is short by that load. The column deck's split at SAE reads 167 mV at tt against 121 mV in the access bench, a difference that has not been explained, and the model's read decision has a wide margin either way.
 
 In the same run a short transistor read of the whole macro (power-up, two writes, two reads that toggle every bit, with the drawn column extracted) is compared with the model's read of the same pattern. The model bench took about 77 s of CPU a corner.
 
