@@ -183,6 +183,9 @@ Noise band cut short by the sweep grid
 Circulating access current counted as the cells'
    With the bitlines near 0 V in power-down, the high nodes' access current flows through the bitlines into other cells' low nodes and reaches the array ground. Taking that ground current as the cells' own leakage gave an access share of 7.5 % at ff. A reference cell with its bitlines at VDD now gives the cells' own leakage, and the access share reads 88.5 %.
 
+Precharge gate current counted as bitline current
+   The hold-current bench took the current from the bitlines as all that the precharge supply gave, 60.7 pA at tt. The cell's supply and that figure summed to 82.7 pA, while 71.5 pA reached the cell's ground, and a rerun with 0 V sources on the precharge gate and the wordline found 10.6 pA leaving through the precharge gate and 0.55 pA through the access gates. The precharge gate now has a source of its own, its current is taken out of the bitline figure (50.1 pA at tt), and a test with a known gate current covers it.
+
 No measures with a raw file
    ngspice in batch mode with ``-r`` runs no ``.measure``, so the wake rerun for the datasheet's plot prints no wake_ns. The datasheet takes wake_ns from the run that the rerun copied.
 
