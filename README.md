@@ -22,7 +22,7 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of commit 334a40a on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1159 s on 8 cores and about 2.5 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. The model row compares the model with a transistor read of the macro, the sequencer rows come from Icarus, and the flow rows from the routed sequencer. Each figure is the worst over the corners and samples that its row names.
+The figures come from `.ci/run` in a clean clone of commit 334a40a on 25 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1159 s on 8 cores and about 2.5 CPU-hours, with an empty HOME). A second clean CI run, of commit 8128cb5 after the datasheet's hold measurement and the set-up checks changed, gave the same figures in 1160 s and 8,993 s of CPU. The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. The model row compares the model with a transistor read of the macro, the sequencer rows come from Icarus, and the flow rows from the routed sequencer. Each figure is the worst over the corners and samples that its row names.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
