@@ -25,8 +25,8 @@ xtie address_zero 0 vdd 0 sg13g2_buf_1
 
 * control and decoder of the macro, word 0 selected
 xcontrol clk en we address_zero address_zero address_zero d d d d d d d d pre_hold aq0 aq1 aq2
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wlen pre_n wen sae vddp 0 cadet_control
-xdecoder aq0 aq1 aq2 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vddp 0 cadet_decoder
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wlen pre_n wen sae read_end vddp 0 cadet_control
+xdecoder aq0 aq1 aq2 wlen read_end wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vddp 0 cadet_decoder
 
 * the cell under test with its column's periphery
 xcell wl0 bl blb vdd 0 cadet_bitcell

@@ -35,7 +35,7 @@ xwlen wlen wlen_src vdd 0 sg13g2_buf_1
 xsae sae sae_src vdd 0 sg13g2_buf_2
 xiso iso iso_src vdd 0 sg13g2_buf_1
 
-xdecoder a0 vdd 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 cadet_decoder
+xdecoder a0 vdd 0 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 cadet_decoder
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 pre_n wen d sae 0 0 0 0 out outb vdd vdd 0 cadet_column
 xout out outb iso q vdd vdd 0 cadet_output
 

@@ -30,8 +30,8 @@ xd0 d0 d0_src vdd 0 sg13g2_buf_1
 xd1 d1 0 vdd 0 sg13g2_buf_1
 
 xctl clk en we a0 a1 a2 d0 d1 d0 d1 d0 d1 d0 d1 pre_hold aq0 aq1 aq2
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wlen pre_n wen sae vdd 0 cadet_control
-xdec aq0 aq1 aq2 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 cadet_decoder
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wlen pre_n wen sae read_end vdd 0 cadet_control
+xdec aq0 aq1 aq2 wlen read_end wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 cadet_decoder
 xclamp clamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 0 cadet_wl_clamp
 
 * wordline loads: sixteen access gates, half facing a low storage node, and 25 um of wire

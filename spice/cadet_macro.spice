@@ -6,8 +6,8 @@
 xheader HDR_N0 HDR_N1 VDD VDDP VSS cadet_header
 
 * control and row path
-xcontrol CLK EN WE A0 A1 A2 D0 D1 D2 D3 D4 D5 D6 D7 PRE_HOLD AQ0 AQ1 AQ2 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 WLEN PRE_N WEN SAE VDDP VSS cadet_control
-xdecoder AQ0 AQ1 AQ2 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 VDDP VSS cadet_decoder
+xcontrol CLK EN WE A0 A1 A2 D0 D1 D2 D3 D4 D5 D6 D7 PRE_HOLD AQ0 AQ1 AQ2 DQ0 DQ1 DQ2 DQ3 DQ4 DQ5 DQ6 DQ7 WLEN PRE_N WEN SAE READ_END VDDP VSS cadet_control
+xdecoder AQ0 AQ1 AQ2 WLEN READ_END WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 VDDP VSS cadet_decoder
 xclamp CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 VSS cadet_wl_clamp
 
 * columns

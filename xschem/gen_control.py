@@ -11,7 +11,7 @@ WRITE_LENGTH = '3u'
 
 s = Sch()
 inputs = ['CLK', 'EN', 'WE', 'A0', 'A1', 'A2'] + ['D%d' % i for i in range(8)] + ['PRE_HOLD']
-outputs = ['AQ0', 'AQ1', 'AQ2'] + ['DQ%d' % i for i in range(8)] + ['WLEN', 'PRE_N', 'WEN', 'SAE']
+outputs = ['AQ0', 'AQ1', 'AQ2'] + ['DQ%d' % i for i in range(8)] + ['WLEN', 'PRE_N', 'WEN', 'SAE', 'READ_END']
 ports = [('ipin', n) for n in inputs] + [('opin', n) for n in outputs] + [('iopin', 'VDDP'), ('iopin', 'VSS')]
 for k, (kind, net) in enumerate(ports):
     s.port(kind, net, -300, k * 40)
@@ -116,9 +116,9 @@ s.mos('p', 'MPS1', 'SENSE_BL', read, 'VDDP', 'VDDP', '0.15u')
 s.mos('n', 'MNS0', 'SENSE_BL', 'RWL', 'SENSE_A', 'VSS', '0.75u', LONG, note='five access devices')
 s.mos('n', 'MNS1', 'SENSE_A', read, 'SENSE_B', 'VSS', '1u', note='reads only')
 s.mos('n', 'MNS2', 'SENSE_B', 'VDDP', 'VSS', 'VSS', '1u', note='as pull-down')
-s.inv('S3', 'SENSE_BL', 'END_READ', '0.6u', '0.15u', note='trips early')
-s.inv('S4', 'END_READ', 'SENSE4', '1u', '0.5u')
-s.inv('SE', 'END_READ', 'END_READ_B', '0.3u', '0.3u')
+s.inv('S3', 'SENSE_BL', 'READ_END', '0.6u', '0.15u', note='trips early')
+s.inv('S4', 'READ_END', 'SENSE4', '1u', '0.5u')
+s.inv('SE', 'READ_END', 'END_READ_B', '0.3u', '0.3u')
 s.inv('SR', 'END_READ_B', 'END_READ_SHARP', '0.3u', '0.15u')
 s.inv('S5', 'SENSE4', 'SAE', '2u', '1u', note='38 fF of sense amplifiers')
 

@@ -11,7 +11,7 @@ ROOT_WIDTH = '1.5u'
 TREE_WIDTHS = {2: '1u', 1: '0.8u', 0: '0.6u'}
 
 s = Sch()
-ports = [('ipin', 'A0'), ('ipin', 'A1'), ('ipin', 'A2'), ('ipin', 'WLEN')] + \
+ports = [('ipin', 'A0'), ('ipin', 'A1'), ('ipin', 'A2'), ('ipin', 'WLEN'), ('ipin', 'READ_END')] + \
         [('opin', 'WL%d' % i) for i in range(8)] + [('iopin', 'VDDP'), ('iopin', 'VSS')]
 for k, (kind, net) in enumerate(ports):
     s.port(kind, net, -300, k * 40)
