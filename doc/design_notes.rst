@@ -15,6 +15,17 @@ Slow write when hot
 Hold leakage of long devices
    In this kit a long NMOS leaks more when off than a short one (about 1.1 nA at 0.13 um against about 11 nA at 0.6 to 1 um, ff, 105 C, W = 0.15 um), so the long access device sets the hold current of the cell. The cell's hold current at ff is 9.9 nA, about 0.63 uA for the array.
 
+Column
+------
+
+Precharge wider than the bitline needs
+   The precharge pull-ups and equaliser were 0.3/0.13 um, so PRE_N carried 2.52 fF a column on the extracted column at tt, or 23.2 fF with the eight columns and the macro's 3 fF of wire. All three are now 0.15/0.13 um, and a column carries 2.16 fF (20.3 fF in all). In the access bench at ss, -40 C a written bitline is within 1 mV of its partner 1.0 ns after PRE_N falls and within 0.1 mV after 1.5 ns, of the 7.3 ns that the precharge lasts, and every read there returns its bits (extracted column). At tt the column's read delay fell from 214 to 201 ps, because that bench raises the wordline 0.15 ns after PRE_N and the weaker precharge fights the start of the read less. In the access bench at tt the split at SAE rose from 121.0 to 122.3 mV and the read swing from 466.1 to 471.8 mV (extracted column).
+
+High bitline of a write
+   The write driver's NMOS pass device holds the undriven bitline only at VDDP less its threshold. Where the cell flips, its low node pulls that bitline from 1.2 to 0.82 V at tt before the precharge restores it (access bench, extracted column). In that bench four or all eight columns flip in each write. A bitline carries 16.7 fF (extracted column, tt), so recharging 0.38 V costs 7.6 fJ a flipping column, or 1.7 uW of the columns' 59.9 uW over the bench's eight measured writes. Cross-coupled keepers (a 0.15/0.13 um PMOS from VDDP on each bitline, gated by the other bitline) held the undriven bitline at 1.12 V or above, but each keeper puts its gate on one bitline and its drain on the other, so every bitline carries one more gate and one more junction besides their wiring.
+
+   Drawn in the write driver, the keepers' gate connections cross the column on Metal2 and Metal4 and added 1.24 fF of wire to each bitline. The split at SAE fell from 121.0 to 110.1 mV at tt and the columns' share of the power rose from 59.9 to 60.9 uW. Drawn beside the equaliser in the precharge cell, where both bitlines already reach the middle of the column, they added 0.64 fF of wire. The split read 109.2 mV, the column's read delay rose from 201 to 225 ps, and the columns took 60.4 uW. In both drawings the hold cost more than the droop it removed, and the split it takes is the margin of the sf corner (88.5 mV against 75 mV), so the write driver keeps its NMOS pass devices alone. A PMOS pass device on the high side would put only a junction on the bitline, but it needs WEN inverted in every column. That inverter, its wire to both edges of the column and the two pass gates would switch about 3 fF a column on every write. That is an estimated 4 fJ against the 4.8 fJ of droop that an average column carries in the access bench, too small a gain for four more devices a column, so it was not drawn.
+
 Sense amplifier
 ---------------
 
@@ -134,6 +145,9 @@ Operating point of the whole macro
 
 Co-simulation from a zero start
    Started with uic, the d_cosim sequencer in the wake bench of the first cut kept all its outputs but one at their initial 0, so the header was on through the off cycles. RST_N then came from a launch flip-flop, which ramped up in whatever state it took. RST_N now comes from a kit buffer and is low from time zero, and the sequencer's reset branch acts at the first rising edge of CLK while RST_N is low. Every whole-macro bench now starts from a power-up ramp with uic, and the wake bench at tt read 0.013 uA in power-down with the header off.
+
+Column power, precharge and write hold
+   Before these changes the access bench at tt took 123.7 uW, split as the control 41.1 uW, the decoder 10.6 uW, the columns 59.9 uW, the output latches 6.5 uW, the array 1.5 uW and the isolation 4.7 uW. With the 0.15 um precharge and keepers in the write driver it took 124.2 uW (40.5, 10.5, 60.9, 6.5, 1.5 and 4.8 uW), and with keepers beside the equaliser 124.0 uW (40.8, 10.5, 60.4, 6.5, 1.5 and 4.7 uW). The 0.15 um precharge alone takes 123.0 uW (40.5, 10.6, 59.7, 6.5, 1.5 and 4.7 uW), and that is the design. Every figure comes from the access bench at tt and 27 C on the extracted column with the power rerun that puts an ammeter in each block's supply.
 
 Model and sequencer
 -------------------

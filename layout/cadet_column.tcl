@@ -95,14 +95,15 @@ proc precharge {} {
     via 1 0 0.65
     rect m2 -0.15 0 0.15 0.65
 
-    # pull-ups and equaliser on one gate line
-    foreach {left right} {-3.53 -2.72 -0.47 0.47 2.72 3.53} {
-        rect pdiff $left 2.3 $right 2.6
+    # pull-ups and equaliser on one gate line, 0.15 um strips between the contact pads
+    # the pull-up gates sit 0.04 um inward of the old pitch so they clear the 0.3 um pads by GatPoly to Activ
+    foreach {left right} {-3.38 -2.8 -0.32 0.32 2.8 3.38} {
+        rect pdiff $left 2.375 $right 2.525
     }
-    foreach x [list $bl -2.87 -0.32 0.32 2.87 [expr {-$bl}]] {
+    foreach x [list $bl -2.8 -0.32 0.32 2.8 [expr {-$bl}]] {
         contact pdc $x 2.45
     }
-    foreach x {-3.125 0 3.125} {
+    foreach x {-3.085 0 3.085} {
         rect poly [expr {$x - 0.065}] 1.0 [expr {$x + 0.065}] 2.78
         contact pc $x 1.15
     }
@@ -119,8 +120,8 @@ proc precharge {} {
     }
 
     # VDDP rail and well, 1.8 um (NW.b1) above the array's VDD well
-    rect m1 -3.02 2.6 -2.72 2.95
-    rect m1 2.72 2.6 3.02 2.95
+    rect m1 -2.95 2.6 -2.65 2.95
+    rect m1 2.65 2.6 2.95 2.95
     rect m1 -$half 2.95 $half 3.25
     tap nsc 3.1
     rect nwell -3.84 1.95 3.84 3.49
