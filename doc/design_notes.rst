@@ -59,6 +59,96 @@ Trim step with one divider per weight
 Energy window
    The block bench first integrated the supply current across the trim-code change, which read 16 fJ high on one firing. The windows now leave the change out.
 
+SAE load
+   SAE took 14.72 fF a column at tt, found as the charge that a 0.3 ns ramp on SAE puts into the extracted column, divided by VDD. The devices take 8.17 fF of it and the wiring 6.56 fF, more than the wiring's 5.16 fF of extracted capacitance because IN, INB and INT move against SAE as it rises. With the eight columns that is 117.8 fF before the macro's 3 fF of wire, and in the access bench at tt SAE rose from 10 to 90 % in 0.50 ns.
+
+   The Metal2 branch that took SAE down to the reset devices was removed. The tail's gate poly now runs on to the resets' gates through a gap in the tap of the pull-up well, and a column takes 14.34 fF (114.7 fF for eight). With the control's SAE driver unchanged, SAE rises about 2 % faster, which reaches SAE's half-supply point a few picoseconds sooner and costs split at every corner. A driver scaled with the load (1.95/0.975 um in place of 2/1 um, tried in a copy of the control) keeps the edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - Branch removed
+        - Branch removed, driver 1.95/0.975 um
+      * - SAE load a column, tt
+        - 14.72 fF
+        - 14.34 fF
+        - 14.34 fF
+      * - SAE rise, 10 to 90 %, tt
+        - 0.502 ns
+        - 0.491 ns
+        - 0.501 ns
+      * - bitline split, tt
+        - 122.3 mV
+        - 119.3 mV
+        - 121.2 mV
+      * - read swing, tt
+        - 471.8 mV
+        - 477.6 mV
+        - 472.0 mV
+      * - bitline split, sf
+        - 88.3 mV
+        - 86.4 mV
+        - 87.8 mV
+      * - read access, ss at -40 and 105 C
+        - 2.51 and 2.60 ns
+        - 2.50 and 2.59 ns
+        -
+      * - nominal offset, tt
+        - -0.21 mV
+        - -0.71 mV
+        -
+      * - trim step, tt
+        - 3.82 mV
+        - 3.84 mV
+        -
+      * - trim reach over the largest sample, tt
+        - 0.25 mV (sample 1, 20.40 mV)
+        - 0.62 mV (sample 1, 20.05 mV)
+        -
+
+   Every figure is from the extracted column: the access bench for split, swing and read access, the offset command with 20 samples and with nominal devices, and the trim-step bench.
+
+SAE coupling sets the offset
+   The other cuts of the SAE wiring moved the extracted amplifier's nominal offset by more than the 0.25 mV of reach that the trim has to spare at tt. With 0.1 fF added to the extracted amplifier, the nominal offset at tt moved by +8.9 mV from SAE to LAT, -8.3 mV from SAE to IN and +2.4 mV from SAE to INT, against -2.4 mV from LATB to VSS and -1.3 mV from INTB to VSS. In the drawn column SAE couples 0.33 fF more to IN than to INB, because its strap runs beside the IN gate line for longer than beside INB's stub. It couples 0.16 fF more to INT, where its Metal3 crosses INT's lines, and 0.08 fF more to LAT along the reset gate line, which lies left of the resets. These terms nearly cancel, so the reset gate line keeps its length though poly now feeds it. The cure is an SAE route mirrored about the column's axis together with balanced latch wiring (LAT carries 0.2 fF more than LATB), so that no term is left to cancel, and it was not drawn.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - SAE a column
+        - Nominal offset, tt
+      * - none
+        - 14.72 fF
+        - -0.21 mV
+      * - SAE strap 0.16 um wide and 0.4 um from the IN gate line
+        - 13.64 fF
+        - -3.80 mV
+      * - Metal2 branch and reset gate line removed, resets fed by the tail's poly
+        - 13.69 fF
+        - -8.47 mV
+      * - both, with 0.15 um latch resets
+        - 12.25 fF
+        - about -8.0 mV (mean of codes +3 and -3)
+      * - 0.15 um latch resets alone
+        - 14.39 fF
+        - +0.84 mV
+      * - Metal2 branch removed, 0.15 um latch resets
+        - 14.01 fF
+        - +0.45 mV
+      * - Metal2 branch removed (the design)
+        - 14.34 fF
+        - -0.71 mV
+
+   The 0.15 um latch resets also reorder the extracted devices, so the offset command draws new mismatch. On that draw sample 17 read -29.1 mV before trim and the trim reach fell 10.4 mV short of it, which says little about the resets themselves.
+
+Integration node resets
+   The reset devices on INT and INTB stay 0.5 um. At ss and -40 C, after the 1.5 ns between the offset bench's firings, 0.3 um devices left INT and INTB 4.3 and 1.8 mV below VDDP, 2.4 mV apart, against 0.7 mV apart with 0.5 um and 1.0 mV with 0.4 um (extracted column, 60 mV input). A decision that depends on the one before misleads the code search (Memory between firings at ss).
+
+Smaller tail
+   A 2.5 um tail took SAE to 13.85 fF a column, but the nominal offset at tt moved to -1.17 mV and the trim step fell to 3.70 mV. Its drawing reorders the devices, and on the new draw the trim reach fell 0.36 mV short of sample 17 at tt. A 2.0 um tail took 13.13 fF, with a nominal offset of -2.35 mV and a step of 3.73 mV. The tail stays 3 um in two fingers.
+
 Offset bench
 ------------
 
@@ -148,6 +238,9 @@ Co-simulation from a zero start
 
 Column power, precharge and write hold
    Before these changes the access bench at tt took 123.7 uW, split as the control 41.1 uW, the decoder 10.6 uW, the columns 59.9 uW, the output latches 6.5 uW, the array 1.5 uW and the isolation 4.7 uW. With the 0.15 um precharge and keepers in the write driver it took 124.2 uW (40.5, 10.5, 60.9, 6.5, 1.5 and 4.8 uW), and with keepers beside the equaliser 124.0 uW (40.8, 10.5, 60.4, 6.5, 1.5 and 4.7 uW). The 0.15 um precharge alone takes 123.0 uW (40.5, 10.6, 59.7, 6.5, 1.5 and 4.7 uW), and that is the design. Every figure comes from the access bench at tt and 27 C on the extracted column with the power rerun that puts an ammeter in each block's supply.
+
+SAE load and power
+   With SAE's Metal2 branch removed from the column (Sense amplifier, SAE load) the access bench at tt took 122.8 uW, split as the control 40.4 uW, the decoder 10.6 uW, the columns 59.6 uW, the output latches 6.5 uW, the array 1.5 uW and the isolation 4.7 uW, against 123.0 uW (40.5, 10.6, 59.7, 6.5, 1.5 and 4.7 uW) before, with the control's SAE driver unchanged. With that driver scaled to 1.95/0.975 um in a copy of the control the bench took 122.7 uW (40.3, 10.6, 59.7, 6.5, 1.5 and 4.8 uW). The figures come from the same bench and rerun as above.
 
 Model and sequencer
 -------------------

@@ -337,18 +337,25 @@ proc sense_core {} {
         rect m1 [expr {$x - 0.15}] -11.7 [expr {$x + 0.15}] -10.85
     }
 
-    # SAE up to the delay inverters on metal3, down to the resets on metal2
+    # SAE up to the delay inverters on metal3
     stack 1 3 -1.5 -9.8
     rect m3 -1.65 -9.8 -1.35 -2.05
     rect m3 -1.65 -2.2 -0.765 -1.9
     stack 1 3 -0.765 -2.05
-    via 1 -2.1 -9.8
-    via 1 -2.1 -13.9
-    rect m2 -2.25 -13.9 -1.95 -9.8
+
+    # the tail's gates run on in poly to the resets, through a gap in the well tap
+    foreach x {-0.255 0.255} {
+        rect poly [expr {$x - 0.065}] -12.92 [expr {$x + 0.065}] -11.78
+    }
 
     # pull-ups in one VDDP well: resets, latch, output inverters
     rect nwell -1.9 -18.18 1.9 -12.2
-    tap nsc -12.59
+    foreach side {-1 1} {
+        rect nsd [expr {$side * 0.55}] -12.74 [expr {$side * 1.59}] -12.44
+        foreach x {0.72 1.07 1.42} {
+            contact nsc [expr {$side * $x}] -12.59
+        }
+    }
     rect m1 -$half -12.74 $half -12.44
     stack 1 3 $vddp_x -12.59
     strip pdiff -0.51 -13.6 0.5 0.13 3
@@ -362,6 +369,8 @@ proc sense_core {} {
         rect poly [expr {$x - 0.065}] -14.23 [expr {$x + 0.065}] -13.6
         contact pc $x -13.9
     }
+    # the reset gate line keeps its reach to x = -2.25 though poly now feeds it, because its coupling from SAE to
+    # LAT and INT balances SAE's coupling to IN on the strap; cut back, it moved the nominal offset from -0.2 to -8.5 mV
     rect m1 -2.25 -14.05 0.405 -13.75
     rect m1 -0.15 -14.71 0.15 -14.38
     rect m1 -$half -15.01 $half -14.71
