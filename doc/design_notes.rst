@@ -110,6 +110,8 @@ SAE load
 
    Every figure is from the extracted column: the access bench for split, swing and read access, the offset command with 20 samples and with nominal devices, and the trim-step bench.
 
+   On nominal devices with the code held from tt, the offset at ff, ss, sf and fs reads +3.54, -2.86, -2.40 and +1.98 mV, against +4.64, -2.55, -2.12 and +2.68 mV before, so the worst corner moved closer to zero.
+
 SAE coupling sets the offset
    The other cuts of the SAE wiring moved the extracted amplifier's nominal offset by more than the 0.25 mV of reach that the trim has to spare at tt. With 0.1 fF added to the extracted amplifier, the nominal offset at tt moved by +8.9 mV from SAE to LAT, -8.3 mV from SAE to IN and +2.4 mV from SAE to INT, against -2.4 mV from LATB to VSS and -1.3 mV from INTB to VSS. In the drawn column SAE couples 0.33 fF more to IN than to INB, because its strap runs beside the IN gate line for longer than beside INB's stub. It couples 0.16 fF more to INT, where its Metal3 crosses INT's lines, and 0.08 fF more to LAT along the reset gate line, which lies left of the resets. These terms nearly cancel, so the reset gate line keeps its length though poly now feeds it. The cure is an SAE route mirrored about the column's axis together with balanced latch wiring (LAT carries 0.2 fF more than LATB), so that no term is left to cancel, and it was not drawn.
 
