@@ -26,7 +26,8 @@ ERROR = offset.ERROR
 # byte on Q before it
 READS = [(35.0, 0x55, 0x00), (45.0, 0xAA, 0x55)]
 
-CONTROL_FIGURES = ["clk_to_wl_ns", "clk_to_sae_ns", "read_wl_end_ns", "write_wl_end_ns", "write_clk_to_wl_ns"]
+CONTROL_FIGURES = ["clk_to_wl_ns", "clk_to_sae_ns", "read_wl_end_ns", "write_wl_end_ns", "write_clk_to_wl_ns",
+                   "read_end_lead_ns"]
 COLUMN_FIGURES = ["split_one_mv", "split_zero_mv", "split_rate_mv_per_ns", "sae_to_q_ns", "wl_to_sae_ns"]
 # a second column run once SAE is within this of the control's spacing from the wordline
 SPACING_TOLERANCE_NS = 0.02
@@ -180,7 +181,8 @@ def column_read(folder, header, netlist, control):
     for _ in range(3):
         column = run_deck(write_deck(folder, "model_column", header, netlist, {
             "@WL_TO_SAE@": f"{spacing:.4f}", "@SAE_SHIFT@": f"{shift:.4f}",
-            "@SAE_TO_WL_FALL@": f"{control['read_wl_end_ns'] - control['clk_to_sae_ns']:.4f}"}), COLUMN_FIGURES)
+            "@SAE_TO_WL_FALL@": f"{control['read_wl_end_ns'] - control['clk_to_sae_ns']:.4f}",
+            "@READ_END_LEAD@": f"{control['read_end_lead_ns']:.4f}"}), COLUMN_FIGURES)
         miss = spacing - column["wl_to_sae_ns"]
         if abs(miss) <= SPACING_TOLERANCE_NS:
             return column

@@ -6,8 +6,8 @@ cadet model: bitline split rate and SAE to Q on one column
 @COLUMN@
 
 * the wordline pulse comes from the control bench of the same run, and the SAE source is shifted until SAE
-* follows the wordline as it does there
-.param wl_to_sae=@WL_TO_SAE@n sae_to_wl_fall=@SAE_TO_WL_FALL@n sae_shift=@SAE_SHIFT@n
+* follows the wordline as it does there; READ_END leads SAE as it does in the control and ends the read wordline
+.param wl_to_sae=@WL_TO_SAE@n sae_to_wl_fall=@SAE_TO_WL_FALL@n sae_shift=@SAE_SHIFT@n read_end_lead=@READ_END_LEAD@n
 
 vdd vdd 0 {vdd}
 
@@ -26,6 +26,9 @@ vwlen wlen_src 0 pwl(0 0 1.2n 0 {1.2n+e} {vdd} 2.4n {vdd} {2.4n+e} 0 4.2n 0 {4.2
 + 12n 0 {12n+e} {vdd} {12n+wl_to_sae+sae_to_wl_fall} {vdd} {12n+wl_to_sae+sae_to_wl_fall+e} 0)
 vsae sae_src 0 pwl(0 0 {8n+sae_shift} 0 {8n+sae_shift+e} {vdd} {9.5n+sae_shift} {vdd} {9.5n+sae_shift+e} 0
 + {12n+sae_shift} 0 {12n+sae_shift+e} {vdd} {13.5n+sae_shift} {vdd} {13.5n+sae_shift+e} 0)
+vread_end read_end_src 0 pwl(0 0 {8n+sae_shift-read_end_lead} 0 {8n+sae_shift-read_end_lead+e} {vdd}
++ {9.5n+sae_shift} {vdd} {9.5n+sae_shift+e} 0
++ {12n+sae_shift-read_end_lead} 0 {12n+sae_shift-read_end_lead+e} {vdd} {13.5n+sae_shift} {vdd} {13.5n+sae_shift+e} 0)
 viso iso_src 0 pwl(0 {vdd} 6n {vdd} {6n+e} 0)
 xpre pre_n pre_src vdd 0 sg13g2_buf_4
 xwen wen wen_src vdd 0 sg13g2_buf_4
@@ -33,9 +36,10 @@ xd d d_src vdd 0 sg13g2_buf_1
 xa0 a0 a0_src vdd 0 sg13g2_buf_1
 xwlen wlen wlen_src vdd 0 sg13g2_buf_1
 xsae sae sae_src vdd 0 sg13g2_buf_2
+xread_end read_end read_end_src vdd 0 sg13g2_buf_1
 xiso iso iso_src vdd 0 sg13g2_buf_1
 
-xdecoder a0 vdd 0 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 cadet_decoder
+xdecoder a0 vdd 0 wlen read_end wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 vdd 0 cadet_decoder
 xcol wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 pre_n wen d sae 0 0 0 0 out outb vdd vdd 0 cadet_column
 xout out outb iso q vdd vdd 0 cadet_output
 

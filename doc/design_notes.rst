@@ -87,6 +87,73 @@ Slow write-end node on the wordline NAND
 Operating point of a second decoder
    A second decoder on a ramped rail in the control bench made the operating point fail at ss, whether its rail was at 0 V or powered. That case was moved to a run of its own.
 
+Decoder
+-------
+
+Read wordline ended at SAE
+   A read wordline ended through the control's end signal, WLEN, the enable inverter and the tree, and fell about 0.25 ns after SAE at tt, so the low bitline kept falling (swing 466 mV against the 400 mV row). Each NOR node now has a 0.3 um NMOS gated by READ_END, which the control raises two inverters ahead of SAE in reads only. It pulls the open node down against the tree for the few stages until ENB rises, and the wordline falls with SAE. In the access bench at tt the swing came to 261 mV with the lowest high bitline at 1.06 V, and READ_END stayed below 6 mV in all eight write cycles, so a write keeps its wordline. The eight gates load READ_END with about 4 fF.
+
+Slow nor node into the first driver
+   The NOR node rises through four PMOS in series, and the first driver (1/0.3 um) tripped high on it, so the wordline rose late. A first driver of equal widths trips low and lets the wordline rise earlier for less energy. With it, a tree of 1, 0.6, 0.5 and 0.4 um instead of 1.5, 1, 0.8 and 0.6 um and a smaller enable inverter (first row of the table below), the split at SAE in the access bench at tt rose from the datasheet's 121 mV to 162 mV.
+
+Driver and tree sizes
+   With the read ended by READ_END, the sizes were trimmed on the access bench at tt with an ammeter in each group of the decoder (address inverters, enable, tree, first drivers, wordline drivers). The wordline drivers took 6.6 uW, of which the 39.5 fF wordline needs about 5.7 uW, the first drivers 0.9 uW, the tree 1.25 uW and the enable 0.7 uW. Each variant is listed below with the decoder's share, the split at SAE and the swing, all at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Root, enable, first driver, wordline driver (um)
+        - Decoder
+        - Split
+        - Swing
+        - Whole bench
+      * - 1, 0.6/0.3, 0.4/0.4, 1.6/1
+        - 9.75 uW
+        - 162 mV
+        - 261 mV
+        - 119.0 uW
+      * - 0.8, 0.6/0.3, 0.4/0.4, 1.4/0.7
+        - 9.40 uW
+        - 148 mV
+        - 263 mV
+        - 118.6 uW
+      * - 1, 0.4/0.3, 0.3/0.4, 1.6/0.6
+        - 9.50 uW
+        - 178 mV
+        - 329 mV
+        - 119.1 uW
+      * - 0.6, 0.4/0.25, 0.3/0.3, 1.3/0.6
+        - 9.06 uW
+        - 137 mV
+        - 272 mV
+        - 118.3 uW
+      * - 0.6, 0.4/0.25, 0.3/0.35, 1.2/0.6
+        - 9.00 uW
+        - 131 mV
+        - 266 mV
+        - 118.1 uW
+      * - 0.6, 0.45/0.2, 0.3/0.3, 1.2/0.6
+        - 8.95 uW
+        - 124 mV
+        - 255 mV
+        - 118.0 uW
+      * - 0.6, 0.45/0.3, 0.3/0.3, 1.2/0.6
+        - 9.00 uW
+        - 130 mV
+        - 260 mV
+        - 118.2 uW
+
+   A narrow wordline NMOS lets the wordline rise with less fight and so raises the split, but it slows the fall and widens the swing (third row). The last row is the drawn one, with the decoder at 8.998 uW. Its split is above the 121 mV that the access bench read at tt before these changes, and the tree is 0.6, 0.6, 0.5 and 0.4 um from the root to the leaves.
+
+Slow enable edge at sf
+   With a 0.2 um NMOS in the enable inverter (second last row above) the access bench at sf, -40 C stopped at 176.9 ns with a time step too small at the bench's clock buffer, 1.9 ns after the edge of a write. With the enable inverter's NMOS at 0.25 or 0.3 um the same deck ran through, so ENB's slow fall into the root and the eight pull-downs was taken as the cause, as with the slow nodes in Time steps that collapsed at one point. The NMOS stays at 0.3 um, which costs about 0.05 uW at tt.
+
+Output stage
+------------
+
+Set and reset inverters
+   The output latch was a NAND pair set and reset through inverters on OUT and OUTB, so a toggling read switched SET_N or RESET_N, a NAND stack and both data nodes, and Q followed OUT four stages later. The latch is now a NOR pair driven by OUT and OUTB directly, with ISO as a third input of DATA's NOR so that the latch is cleared while isolated. Q follows OUT two stages later, and the isolation NOR was cut from 2/0.6 to 1.6/0.5 um. In the access bench at tt the latches took 3.50 uW against 6.46 uW and the isolation 4.55 uW against 4.75 uW.
+
 Power
 -----
 
