@@ -27,7 +27,7 @@ ERROR = offset.ERROR
 READS = [(35.0, 0x55, 0x00), (45.0, 0xAA, 0x55)]
 
 CONTROL_FIGURES = ["clk_to_wl_ns", "clk_to_sae_ns", "read_wl_end_ns", "write_wl_end_ns", "write_clk_to_wl_ns",
-                   "read_end_lead_ns"]
+                   "read_end_lead_ns", "wlen_to_wl_ns"]
 COLUMN_FIGURES = ["split_one_mv", "split_zero_mv", "split_rate_mv_per_ns", "sae_to_q_ns", "wl_to_sae_ns"]
 # a second column run once SAE is within this of the control's spacing from the wordline
 SPACING_TOLERANCE_NS = 0.02
@@ -177,7 +177,8 @@ def column_read(folder, header, netlist, control):
     """Split rate and SAE to Q on one column, with SAE placed after the wordline as the control places it. The
     decoder and the SAE buffer differ in delay, so the first run finds the shift of the SAE source."""
     spacing = control["clk_to_sae_ns"] - control["clk_to_wl_ns"]
-    shift = spacing
+    # READ_END moves with SAE and ends the wordline, so the first run counts the decoder's delay as well
+    shift = spacing + control["wlen_to_wl_ns"]
     for _ in range(3):
         column = run_deck(write_deck(folder, "model_column", header, netlist, {
             "@WL_TO_SAE@": f"{spacing:.4f}", "@SAE_SHIFT@": f"{shift:.4f}",

@@ -89,6 +89,6 @@ xcdq5 dq5 0 cparasitic c=5.5f
 xcdq6 dq6 0 cparasitic c=5.5f
 xcdq7 dq7 0 cparasitic c=5.5f
 
-.save v(clk) v(wl2) v(wl3) v(sae) v(read_end)
+.save v(clk) v(wlen) v(wl2) v(wl3) v(sae) v(read_end)
 .tran 0.1n 29n uic
 .end

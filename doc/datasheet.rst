@@ -14,7 +14,7 @@ The macro uses only the rising edge of CLK. The control's own static flip-flops 
 
 A write drives one bitline of every column low through the write driver. The write ends through two stages that each pull down through a long NMOS, so the write wordline slows as the cell's long access device does when hot.
 
-A read lets each addressed cell discharge one bitline until the sense enable (SAE) fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver, gated at its input by the read captured at the edge, so a write never fires the sense amplifiers. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier regenerates with its inputs isolated. The wordline falls shortly after SAE, and precharge resumes when the replica wordline has fallen. The output latch holds the read data until the next read. It is cleared while ISO is high, so Q is low from power-up until the first read.
+A read lets each addressed cell discharge one bitline until the sense enable (SAE) fires the sense amplifiers. SAE comes from a replica wordline with a quarter-size driver, gated at its input by the read captured at the edge, so a write never fires the sense amplifiers. Two skewed inverters inside each sense amplifier turn off PMOS pass devices between the bitlines and its input pair just after SAE, so the amplifier regenerates with its inputs isolated. A read's wordline falls with SAE, pulled down in the decoder by READ_END, which the control raises two inverters ahead of SAE in reads only, and precharge resumes when the replica wordline has fallen. The output latch holds the read data until the next read. It is cleared while ISO is high, so Q is low from power-up until the first read.
 
 Without an accepted access no node of the periphery switches, apart from the clock buffer.
 

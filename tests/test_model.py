@@ -116,20 +116,31 @@ def test_control_measures(tmp_path):
         "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
         f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}",
         f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}",
-        f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
+        f"vwlen wlen 0 {pulse(25.28e-9, 26.0e-9)}", f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
     values = run(deck + "\n")
     assert values["clk_to_wl_ns"] == pytest.approx(0.71, abs=0.01)
     assert values["clk_to_sae_ns"] == pytest.approx(1.01, abs=0.01)
     assert values["read_wl_end_ns"] == pytest.approx(1.31, abs=0.01)
     assert values["write_wl_end_ns"] == pytest.approx(2.11, abs=0.01)
     assert values["read_end_lead_ns"] == pytest.approx(0.24, abs=0.01)
+    assert values["wlen_to_wl_ns"] == pytest.approx(0.42, abs=0.01)
+
+
+def test_control_measures_without_wlen_fail():
+    deck = "\n".join([
+        "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
+        f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}",
+        f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}", "vwlen wlen 0 0",
+        f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
+    with pytest.raises(SimulationFailed):
+        run(deck + "\n")
 
 
 def test_control_measures_without_read_end_fail():
     deck = "\n".join([
         "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
         f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}",
-        f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", "vread_end read_end 0 0",
+        f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", "vread_end read_end 0 0", f"vwlen wlen 0 {pulse(25.28e-9, 26.0e-9)}",
         f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
     with pytest.raises(SimulationFailed):
         run(deck + "\n")
@@ -139,7 +150,8 @@ def test_control_measures_without_sae_fail():
     deck = "\n".join([
         "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
         f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}", "vsae sae 0 0",
-        f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}", f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
+        f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}", f"vwlen wlen 0 {pulse(25.28e-9, 26.0e-9)}",
+        f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
     with pytest.raises(SimulationFailed):
         run(deck + "\n")
 
