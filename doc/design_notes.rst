@@ -91,7 +91,7 @@ Decoder
 -------
 
 Read wordline ended at SAE
-   A read wordline ended through the control's end signal, WLEN, the enable inverter and the tree, and fell about 0.25 ns after SAE at tt, so the low bitline kept falling (swing 466 mV against the 400 mV row). Each NOR node now has a 0.3 um NMOS gated by READ_END, which the control raises two inverters ahead of SAE in reads only. It pulls the open node down against the tree for the few stages until ENB rises, and the wordline falls with SAE. With the drawn sizes the access bench at tt reads a swing of 260 mV (255 to 278 mV from -40 to 105 C) with the lowest high bitline at 1.06 V, and READ_END stayed below 6 mV in all eight write cycles, so a write keeps its wordline. The eight gates load READ_END with about 4 fF.
+   A read wordline ended through the control's end signal, WLEN, the enable inverter and the tree, and fell about 0.25 ns after SAE at tt, so the low bitline kept falling (swing 466 mV against the 400 mV row). Each NOR node now has a 0.3 um NMOS gated by READ_END, which the control raises two inverters ahead of SAE in reads only. It pulls the open node down against the tree for the few stages until ENB rises, and the wordline falls with SAE. With the drawn sizes the access bench at tt reads a swing of 260 mV (255 to 278 mV from -40 to 105 C) with the lowest high bitline at 1.07 V, and READ_END stayed below 6 mV in all eight write cycles, so a write keeps its wordline. The eight gates load READ_END with about 4 fF.
 
 Slow nor node into the first driver
    The NOR node rises through four PMOS in series, and the first driver (1/0.3 um) tripped high on it, so the wordline rose late. A first driver of equal widths trips low and lets the wordline rise earlier for less energy. With it, a tree of 1, 0.6, 0.5 and 0.4 um instead of 1.5, 1, 0.8 and 0.6 um and a smaller enable inverter (first row of the table below), the split at SAE in the access bench at tt rose from the datasheet's 121 mV to 162 mV.
@@ -128,7 +128,7 @@ Driver and tree sizes
         - 272 mV
         - 118.3 uW
       * - 0.6, 0.4/0.25, 0.3/0.35, 1.2/0.6
-        - 9.00 uW
+        - 9.004 uW
         - 131 mV
         - 266 mV
         - 118.1 uW
@@ -138,12 +138,53 @@ Driver and tree sizes
         - 255 mV
         - 118.0 uW
       * - 0.6, 0.45/0.3, 0.3/0.3, 1.2/0.6
-        - 9.00 uW
+        - 8.9996 uW
         - 130 mV
         - 260 mV
         - 118.2 uW
 
-   A narrow wordline NMOS lets the wordline rise with less fight and so raises the split, but it slows the fall and widens the swing (third row). The last row is the drawn one, with the decoder at 8.998 uW. Its split is above the 121 mV that the access bench read at tt before these changes, and the tree is 0.6, 0.6, 0.5 and 0.4 um from the root to the leaves.
+   A narrow wordline NMOS lets the wordline rise with less fight and so raises the split, but it slows the fall and widens the swing (third row). The last row is the drawn one. Its split is above the 121 mV that the access bench read at tt before these changes, and the tree is 0.6, 0.6, 0.5 and 0.4 um from the root to the leaves.
+
+   With the drawn sizes the access bench reads these figures, and the cell-margin bench at ff keeps a write wordline of 2.23 times the cell's flip time (three samples). The macro bench at tt reads all 192 bits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Split at SAE
+        - Swing
+        - Lowest high bitline
+        - Read access
+      * - tt, 27 C
+        - 130 mV
+        - 260 mV
+        - 1.07 V
+        - 1.57 ns
+      * - ss, -40 C
+        - 127 mV
+        - 220 mV
+        - 0.97 V
+        - 2.50 ns
+      * - ss, 105 C
+        - 117 mV
+        - 231 mV
+        - 0.97 V
+        - 2.60 ns
+      * - sf
+        - 105 mV
+        - 224 mV
+        - 0.97 V
+        - 1.91 ns
+      * - ff
+        - 115 mV
+        - 355 mV
+        - 1.14 V
+        - 1.16 ns
+      * - fs
+        - 132 mV
+        - 264 mV
+        - 0.95 V
+        - 2.10 ns
 
 Slow enable edge at sf
    With a 0.2 um NMOS in the enable inverter (second last row above) the access bench at sf, -40 C stopped at 176.9 ns with a time step too small at the bench's clock buffer, 1.9 ns after the edge of a write. With the enable inverter's NMOS at 0.25 or 0.3 um the same deck ran through, so ENB's slow fall into the root and the eight pull-downs was taken as the cause, as with the slow nodes in Time steps that collapsed at one point. The NMOS stays at 0.3 um, which costs about 0.05 uW at tt.
@@ -194,7 +235,7 @@ Power, third attempt
    The sense amplifier was rebuilt for energy (one divider per trim weight, a 4/0.36 um input pair, a 1/0.3 um latch, isolation of the inputs at SAE), which cut a firing from 154 to 73.6 fJ at the worst code at tt in its block bench, and the drawn column replaced the schematic one. The access bench then took 123.8 uW at tt against 100 uW. The control is still about twice its 18 uW line, because its clock gates, delay inverters on the pins and the PRE_N, SAE and WEN drivers switch every access, and the sense amplifiers' share is about 30 uW at 50 MHz of reads. The next steps are the control's drivers (A0 at the root of the decoder tree, smaller gated-clock drivers now that the pins are delayed, a narrower sense-timing device). After three recorded attempts the row stays open with its best figure.
 
 Power, fourth attempt
-   With the read wordline ended at SAE, the decoder resized and the output latch driven from OUT and OUTB (Decoder and Output stage), the access bench took 118.2 uW at tt against 123.7 uW. The power rerun of that run split it as control 41.2 uW, decoder 9.00 uW, precharge, write drivers and sense amplifiers 58.9 uW, output latches 3.50 uW, array 1.50 uW and isolation 4.56 uW. The first cut of this attempt (first row of the table in Driver and tree sizes) took 119.0 uW: control 41.3, decoder 9.75, columns 58.9, output latches 3.50, array 1.49 and isolation 4.56 uW. Across the decoder variants of that table only the decoder and the columns moved, the columns from 58.9 to 59.4 uW with the widest swing. The row stays open, and the control is the block furthest above its line.
+   With the read wordline ended at SAE, the decoder resized and the output latch driven from OUT and OUTB (Decoder and Output stage), the access bench took 118.2 uW at tt against 123.7 uW. The power rerun of that run split it as control 41.2 uW, decoder 8.9996 uW (at its 9 uW line with nothing to spare), precharge, write drivers and sense amplifiers 58.9 uW, output latches 3.50 uW, array 1.50 uW and isolation 4.56 uW. The first cut of this attempt (first row of the table in Driver and tree sizes) took 119.0 uW: control 41.3, decoder 9.75, columns 58.9, output latches 3.50, array 1.49 and isolation 4.56 uW. Across the decoder variants of that table only the decoder and the columns moved, the columns from 58.9 to 59.4 uW with the widest swing. The row stays open, and the control is the block furthest above its line.
 
 Write pulse shorter than the cell's write at ff
    The kit flip-flop control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there, and the macro bench read back 97 of 192 bits at ff. Logic delay speeds up at ff while the cell's long access device slows when hot, so no chain of logic cells tracks it. The rebuilt control ends a write through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the access device does. Its write wordline is 1.44 ns wide at tt (2.1 times a 0.68 ns flip) and 1.30 ns at ff (1.8 times 0.71 ns), and the macro bench reads all 192 bits at ff.
@@ -218,7 +259,7 @@ Wordline and SAE spacing in the column deck
    A kit buffer rose the wordline far faster than the decoder does, so the decoder now drives the model's column deck. Its delay then put SAE only 0.12 ns after the wordline, for a 10 mV split. The deck moves the SAE source by the measured miss and runs again until the spacing matches the control deck's within 20 ps, which takes one or two runs.
 
 Read end in the model's column deck
-   The column deck's READ_END source follows its SAE source by the control's lead, and the first run placed SAE as far after the WLEN source as the control places it after the wordline. READ_END then rose about 0.3 ns before the decoder raised the wordline, no wordline reached VDD/2 and the model bench stopped at tt. The control deck now measures WLEN to the wordline, and the first run adds it to the SAE source's shift.
+   The column deck's READ_END source follows its SAE source by the control's lead, and the first run placed SAE as far after the WLEN source as the control places it after the wordline. READ_END then rose about 0.3 ns before the decoder raised the wordline, no wordline reached VDD/2 and the model bench stopped at tt. The control deck now measures WLEN to the wordline, and the first run adds it to the SAE source's shift. The model's read access then agrees with the transistor read within 1.7 % at tt.
 
 Print step in the block decks
    A 5 ps print step in ``.tran`` also caps the time step, and the control deck took 31 s. With 0.1 ns it takes 8.5 s.
