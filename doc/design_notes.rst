@@ -193,7 +193,7 @@ Output stage
 ------------
 
 Set and reset inverters
-   The output latch was a NAND pair set and reset through inverters on OUT and OUTB, so a toggling read switched SET_N or RESET_N, a NAND stack and both data nodes, and Q followed OUT four stages later. The latch is now a NOR pair driven by OUT and OUTB directly, with ISO as a third input of DATA's NOR so that the latch is cleared while isolated. Q follows OUT two stages later, and the isolation NOR was cut from 2/0.6 to 1.6/0.5 um. In the access bench at tt the latches took 3.50 uW against 6.46 uW and the isolation 4.55 uW against 4.75 uW.
+   The output latch was a NAND pair set and reset through inverters on OUT and OUTB, so a toggling read switched SET_N or RESET_N, a NAND stack and both data nodes, and Q followed OUT four stages later. The latch is now a NOR pair driven by OUT and OUTB directly, with ISO as a third input of DATA's NOR so that the latch is cleared while isolated. Q follows OUT two stages later, and the isolation NOR was cut from 2/0.6 to 1.6/0.5 um. In the access bench at tt the latches took 3.49 uW against 6.46 uW and the isolation 4.56 uW against 4.75 uW, 8.05 uW for the stage against its 10 uW line.
 
 Power
 -----
