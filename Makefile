@@ -4,7 +4,9 @@ export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 BUILD := build
-CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+# the control's own leaf cells are netlisted inside cadet_control.spice, with their instance parameters
+CONTROL_LEAVES := $(wildcard xschem/cadet_ctl_*.sch xschem/cadet_dff.sch)
+CELLS := $(basename $(notdir $(filter-out $(CONTROL_LEAVES),$(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/cadet_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -27,6 +29,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile xschemrc -o $(abspath $(@D)) $(notdir $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+$(BUILD)/xschem/cadet_control.spice: $(CONTROL_LEAVES) $(CONTROL_LEAVES:.sch=.sym)
 
 # sequencer for d_cosim
 rtl: $(SEQUENCER)

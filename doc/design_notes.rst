@@ -87,6 +87,32 @@ Slow write-end node on the wordline NAND
 Operating point of a second decoder
    A second decoder on a ramped rail in the control bench made the operating point fail at ss, whether its rail was at 0 V or powered. That case was moved to a run of its own.
 
+Footed stages on the slow timing nodes
+   The sense-timing and write-end stages were first drawn with a footer in the pull-down of the inverter after each slow node, cut by RWL_LOW or WRITE0 as the stage starts, so that the slowly falling node could draw no short-circuit current. The write-end outputs then floated through the write and were coupled down to -0.19 V, and the access bench at tt stopped with a time step too small at 37.0 ns, in its first write. In the control block bench the footers saved nothing measurable (sense stage and SAE driver 48.4 fJ a cycle against 47.1 fJ). The short-circuit share of these stages is a few fJ a cycle (next note), so they are plain inverters again, drawn as leaf cells with the old sizes. A 4 um write-end device, tried with the footers to make up for their earlier trip, lengthened the write wordline from 1.36 to 1.69 ns at tt and was returned to 3 um.
+
+Charge by node group
+   The control's charge was split by node group with each group's elements on a VDDP of their own behind a 0 V ammeter, in a rerun of an access run folder (``scripts/control_charge.py``), averaged over the alternating writes and reads of the access bench at tt. The loads column is an estimate: C V\ :sup:`2` of every node the group drives, each rising once per event, from the widths in the netlist at 1.69 and 1.44 fF/um of NMOS and PMOS gate and 0.90 and 0.73 fF/um of drain (the kit's tt models, 0.13 um), and for SAE the charge its driver draws while SAE rises. Before is the flat control of commit 7808565, after is the control drawn from its leaf cells, both on the schematic control with the extracted column.
+
+   ==========================  ========  =======  ==========  ==========
+   Group (fJ a cycle)          Before    After    Loads       Difference
+   ==========================  ========  =======  ==========  ==========
+   clock and clock gates       61.7      58.7     55          +7
+   thirteen flip-flops         87.8      95.5     58          +30
+   WLEN                        20.9      21.0     14          +7
+   replica wordline            23.3      23.3     23          0
+   write end                   19.3      19.3     16          +3
+   sense timing                12.3      13.0     9           +3
+   SAE driver                  99.9      100.6    89          +11
+   PRE_N                       58.6      58.5     57          +2
+   WEN                         26.8      26.7     29          -2
+   total                       410.6     416.5    350         +61
+   ==========================  ========  =======  ==========  ==========
+
+   Short-circuit current is not where the charge goes. The slow self-timed nodes cost about 3 fJ a cycle in the write end, 3 in the sense-timing stage and 11 in the SAE buffer and driver as READ_END rises, about 1.7 uW together. Most of the difference left is in the flip-flops, whose masters follow the pins every cycle through minimum transmission gates into the master gate, and whose short-circuit share was not measured apart. The rest is capacitance. SAE draws about 140 fC a read (170 fJ, about 118 fF), because each drawn column puts two 1.5 um tails, 1.6 um of reset devices and about 5 fF of wire on it, against the 38 fF of the block bench. The external loads (PRE_N, WEN, SAE, DQ, AQ, WLEN and READ_END) take about 205 fJ a cycle, and the clock tree with the flip-flops' own nodes about 100 fJ, half of the clock's share in the gated-clock drivers' own gates and drains. RWL's load is mostly the gate of the sense-timing device (0.75/1.5 um, about 18 fJ a read, less in writes, where its channel is cut).
+
+Reset in every flip-flop
+   The thirteen flip-flops are one drawing, so the reset that only the access flip-flop needs (a NAND in the master and a NOR at the output, tied off in the other twelve) is in all of them. The output NOR's widths and the slave gate are set per instance, but the master NAND and the NOR's extra drain still cost about 8 fJ a cycle against the plain flip-flops, more than the smaller gated-clock drivers (1 um NAND and a 1.6/1 um inverter, from 1.2 um and 2.0 to 2.4/1.2 um) save.
+
 Power
 -----
 
@@ -125,6 +151,9 @@ Power, second attempt
 
 Power, third attempt
    The sense amplifier was rebuilt for energy (one divider per trim weight, a 4/0.36 um input pair, a 1/0.3 um latch, isolation of the inputs at SAE), which cut a firing from 154 to 73.6 fJ at the worst code at tt in its block bench, and the drawn column replaced the schematic one. The access bench then took 123.8 uW at tt against 100 uW. The control is still about twice its 18 uW line, because its clock gates, delay inverters on the pins and the PRE_N, SAE and WEN drivers switch every access, and the sense amplifiers' share is about 30 uW at 50 MHz of reads. The next steps are the control's drivers (A0 at the root of the decoder tree, smaller gated-clock drivers now that the pins are delayed, a narrower sense-timing device). After three recorded attempts the row stays open with its best figure.
+
+Power, fourth attempt
+   The control was rebuilt from leaf cells of its own (Charge by node group, under Control), with smaller gated-clock drivers, a sense-timing output of 0.8/0.2 um for the decoder's read-end load, and the footed stages dropped. The access bench took 124.4 uW at tt against 123.7 uW before, with the control at 41.65 uW (41.1 before), the decoder 10.57, the precharge, write drivers and sense amplifiers 59.98, the output latches 6.47, the output isolation 4.75 and the array 1.49, from the block ammeters in a copy of the tt deck, on the schematic control with the extracted column. The control's 25 uW line is out of reach by sizing and by removing short-circuit current, which is about 1.7 uW of the 41.65. Its external loads alone take about 20 uW, 8.5 uW of it SAE, so the line needs a lighter SAE load in the column and a clock tree and flip-flops that switch well under the 150 fJ a cycle they take now.
 
 Write pulse shorter than the cell's write at ff
    The kit flip-flop control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there, and the macro bench read back 97 of 192 bits at ff. Logic delay speeds up at ff while the cell's long access device slows when hot, so no chain of logic cells tracks it. The rebuilt control ends a write through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the access device does. Its write wordline is 1.44 ns wide at tt (2.1 times a 0.68 ns flip) and 1.30 ns at ff (1.8 times 0.71 ns), and the macro bench reads all 192 bits at ff.
