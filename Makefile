@@ -5,7 +5,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 BUILD := build
 # the control's own leaf cells are netlisted inside cadet_control.spice, with their instance parameters
-CONTROL_LEAVES := $(wildcard xschem/cadet_ctl_*.sch xschem/cadet_dff.sch)
+CONTROL_LEAVES := $(wildcard xschem/cadet_ctl_*.sch xschem/cadet_dff*.sch)
 CELLS := $(basename $(notdir $(filter-out $(CONTROL_LEAVES),$(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/cadet_sequencer.vvp

@@ -91,27 +91,36 @@ Footed stages on the slow timing nodes
    The sense-timing and write-end stages were first drawn with a footer in the pull-down of the inverter after each slow node, cut by RWL_LOW or WRITE0 as the stage starts, so that the slowly falling node could draw no short-circuit current. The write-end outputs then floated through the write and were coupled down to -0.19 V, and the access bench at tt stopped with a time step too small at 37.0 ns, in its first write. In the control block bench the footers saved nothing measurable (sense stage and SAE driver 48.4 fJ a cycle against 47.1 fJ). The short-circuit share of these stages is a few fJ a cycle (next note), so they are plain inverters again, drawn as leaf cells with the old sizes. A 4 um write-end device, tried with the footers to make up for their earlier trip, lengthened the write wordline from 1.36 to 1.69 ns at tt and was returned to 3 um.
 
 Charge by node group
-   The control's charge was split by node group with each group's elements on a VDDP of their own behind a 0 V ammeter, in a rerun of an access run folder (``scripts/control_charge.py``), averaged over the alternating writes and reads of the access bench at tt. The loads column is an estimate: C V\ :sup:`2` of every node the group drives, each rising once per event, from the widths in the netlist at 1.69 and 1.44 fF/um of NMOS and PMOS gate and 0.90 and 0.73 fF/um of drain (the kit's tt models, 0.13 um), and for SAE the charge its driver draws while SAE rises. Before is the flat control of commit 7808565, after is the control drawn from its leaf cells, both on the schematic control with the extracted column.
+   The control's charge was split by node group with each group's elements on a VDDP of their own behind a 0 V ammeter, in a rerun of an access run folder (``scripts/control_charge.py``), averaged over the alternating writes and reads of the access bench at tt. Flat is the control of commit 7808565, before is the control drawn from its leaf cells (commit 23c7755), and after is the present control, with plain flip-flops and drivers sized for their loads (Plain and resettable flip-flops, Drivers sized for their loads). All three are on the schematic control with the extracted column. The loads column is an estimate for the leaf-cell control: C V\ :sup:`2` of every node the group drives, each rising once per event, from the widths in the netlist at 1.69 and 1.44 fF/um of NMOS and PMOS gate and 0.90 and 0.73 fF/um of drain (the kit's tt models, 0.13 um), and for SAE the charge its driver draws while SAE rises.
 
-   ==========================  ========  =======  ==========  ==========
-   Group (fJ a cycle)          Before    After    Loads       Difference
-   ==========================  ========  =======  ==========  ==========
-   clock and clock gates       61.7      58.7     55          +7
-   thirteen flip-flops         87.8      95.5     58          +30
-   WLEN                        20.9      21.0     14          +7
-   replica wordline            23.3      23.3     23          0
-   write end                   19.3      19.3     16          +3
-   sense timing                12.3      13.0     9           +3
-   SAE driver                  99.9      100.6    89          +11
-   PRE_N                       58.6      58.5     57          +2
-   WEN                         26.8      26.7     29          -2
-   total                       410.6     416.5    350         +61
-   ==========================  ========  =======  ==========  ==========
+   ==========================  ========  =======  =======  ==========
+   Group (fJ a cycle)          Flat      Before   After    Loads
+   ==========================  ========  =======  =======  ==========
+   clock and clock gates       61.7      58.7     45.8     55
+   thirteen flip-flops         87.8      95.5     84.3     58
+   WLEN                        20.9      21.0     14.2     14
+   replica wordline            23.3      23.3     23.3     23
+   write end                   19.3      19.3     18.8     16
+   sense timing                12.3      13.0     12.3     9
+   SAE driver                  99.9      100.6    101.2    89
+   PRE_N                       58.6      58.5     49.9     57
+   WEN                         26.8      26.7     24.1     29
+   total                       410.6     416.5    373.8    350
+   ==========================  ========  =======  =======  ==========
 
-   Short-circuit current is not where the charge goes. The slow self-timed nodes cost about 3 fJ a cycle in the write end, 3 in the sense-timing stage and 11 in the SAE buffer and driver as READ_END rises, about 1.7 uW together. Most of the difference left is in the flip-flops, whose masters follow the pins every cycle through minimum transmission gates into the master gate, and whose short-circuit share was not measured apart. The rest is capacitance. SAE draws about 140 fC a read (170 fJ, about 118 fF), because each drawn column puts two 1.5 um tails, 1.6 um of reset devices and about 5 fF of wire on it, against the 38 fF of the block bench. The external loads (PRE_N, WEN, SAE, DQ, AQ, WLEN and READ_END) take about 205 fJ a cycle, and the clock tree with the flip-flops' own nodes about 100 fJ, half of the clock's share in the gated-clock drivers' own gates and drains. RWL's load is mostly the gate of the sense-timing device (0.75/1.5 um, about 18 fJ a read, less in writes, where its channel is cut).
+   Short-circuit current is not where the charge goes. The slow self-timed nodes cost about 3 fJ a cycle in the write end, 3 in the sense-timing stage and 11 in the SAE buffer and driver as READ_END rises, about 1.7 uW together. In the leaf-cell control most of the difference from the loads was in the flip-flops, whose masters follow the pins through minimum transmission gates, and the rest is capacitance. SAE draws about 140 fC a read (170 fJ, about 118 fF), because each drawn column puts two 1.5 um tails, 1.6 um of reset devices and about 5 fF of wire on it, against the 38 fF of the block bench. The external loads (PRE_N, WEN, SAE, DQ, AQ, WLEN and READ_END) take about 205 fJ a cycle, and the clock tree with the flip-flops' own nodes about 100 fJ, half of the clock's share in the gated-clock drivers' own gates and drains. RWL's load is mostly the gate of the sense-timing device (0.75/1.5 um, about 18 fJ a read, less in writes, where its channel is cut).
 
 Reset in every flip-flop
-   The thirteen flip-flops are one drawing, so the reset that only the access flip-flop needs (a NAND in the master and a NOR at the output, tied off in the other twelve) is in all of them. The output NOR's widths and the slave gate are set per instance, but the master NAND and the NOR's extra drain still cost about 8 fJ a cycle against the plain flip-flops, more than the smaller gated-clock drivers (1 um NAND and a 1.6/1 um inverter, from 1.2 um and 2.0 to 2.4/1.2 um) save.
+   The thirteen flip-flops were first one drawing, so the reset that only the access flip-flop needs (a NAND in the master and a NOR at the output, tied off in the other twelve) was in all of them. The output NOR's widths and the slave gate were set per instance, but the master NAND and the NOR's extra drain still cost about 8 fJ a cycle against plain flip-flops, more than the smaller gated-clock drivers (1 um NAND and a 1.6/1 um inverter, from 1.2 um and 2.0 to 2.4/1.2 um) saved. The flip-flops are now two drawings (next note).
+
+Plain and resettable flip-flops
+   The twelve flip-flops without reset use a plain drawing (cadet_dff), and the access flip-flop keeps its reset in a drawing of its own (cadet_dffr). In the plain flip-flop the master's NAND is a 0.3/0.15 um inverter and the output NOR an inverter, whose single PMOS needs half the width of the two in series: 0.5/0.3 um on the address outputs, 0.3/0.2 um on the data outputs and 0.25/0.15 um on WEQ. The access flip-flop's output went from 0.8/0.3 to 0.5/0.2 um with a 0.15 um slave gate, for the 1.3 fF of the WLEN NAND and about 1 fF of the precharge NAND. Every flip-flop keeps its clocked keepers and minimum clocked devices, about 1 fF on each clock phase, and all of them take CK and CKB from their clock gate, with no local clock inverters. Unclocked ratioed keepers would halve those gates but were not tried, because the master is written through a minimum transmission gate from a 0.15 um inverter. The data flip-flops are clocked only in writes and the address flip-flops only in accesses. Their masters follow the pins while the gated clock is low, which in the access bench costs no extra transitions: each data pin changes once a cycle, and a master held shut through the reads would take the same step at the next write. The power-up start is unchanged. Only the access flip-flop is reset, by PRE_HOLD through the reset NOR, and the other flip-flops come up in any state behind the gated clocks, which PRE_HOLD holds off.
+
+Drivers sized for their loads
+   The gated-clock NAND went from 1 to 0.6 um and its buffer from 1.6/1 um to 0.8/0.5 um for the five flip-flops on the access clock and 1/0.6 um for the eight on the write clock (the clock gate now takes its output sizes as wg, wpb and wnb). The PRE_N driver went from 2/1 to 1/0.5 um with a 0.3/0.15 um buffer, for the column's 20 to 23 fF, and the WEN driver from 1.6/0.8 to 1/0.5 um with a 0.3/0.15 um buffer, for 22 fF. The WLEN inverter went from 1.6/0.6 to 1.2/0.6 um, and the WLEN NAND keeps 0.6/0.6 um (next note). In the control block bench at tt the control takes 363.8 fJ a write, 295.3 fJ a read and 29.0 fJ in an idle cycle, against 410.5, 319.7 and 32.2 fJ before. CLK to the wordline is 697 ps against 676 ps, most of it from the smaller gated-clock drivers, the read wordline falls 245 ps after SAE against 253 ps, the write wordline is 1.35 ns wide against 1.36 ns, and PRE_N rises 221 ps ahead of the wordline against 231 ps.
+
+Read swing set by the WLEN fall
+   The bitline swing of a read follows the wordline's fall after SAE at about 2 mV a picosecond, because the tails and the wordline pull the bitlines together in that window. A first sizing with a 0.3/0.45 um WLEN NAND and a 0.8/0.3 um WLEN inverter slowed the fall, and the swing at tt rose from 465 to 491 mV (access bench, rerun of the tt deck). With the NAND's PMOS and the inverter's NMOS back at 0.6 um the fall came out faster than before, and the swing read 419 mV, but the 0.45 um NAND pull-down and a 0.5/0.2 um access flip-flop output made CLK to the wordline 52 ps slower in the control block bench (728 against 676 ps at tt). The NAND is 0.6/0.6 um again and the access flip-flop 0.8/0.2 um with a 0.3 um slave gate. The fall of WLEN is a lever on the read swing row, which is open, and a wider NAND PMOS and inverter NMOS would shorten it further for about 1 fJ a cycle each.
 
 Power
 -----

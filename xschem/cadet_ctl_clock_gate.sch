@@ -8,8 +8,8 @@ T {enable} -20 -300 0 0 0.3 0.3 {}
 T {latch open while CLK is low} 340 -300 0 0 0.3 0.3 {}
 T {gate and driver} 820 -300 0 0 0.3 0.3 {}
 T {the enable is latched while CLK is low, so it is settled before the edge and cannot change while the gated clock is high} -80 300 0 0 0.2 0.2 {}
-T {both edges of the gated clock are driven by 1 um devices: on a slow fall the masters
-open while the slaves still pass} -80 340 0 0 0.2 0.2 {}
+T {both edges of the gated clock must stay sharp for its load (wg, wpb, wnb): on a slow fall
+the masters open while the slaves still pass} -80 340 0 0 0.2 0.2 {}
 N -80 -240 1150 -240 {lab=VDDP}
 N -80 240 1150 240 {lab=VSS}
 N 20 -240 20 -230 {lab=VDDP}
@@ -112,12 +112,12 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 700 -170 0 1 {name=MPK1 l=0.13u w=0.15u ng=1 m=1 
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 1 {name=MPK0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 1 {name=MNK0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 170 0 1 {name=MNK1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 -90 0 0 {name=MPG0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -90 0 0 {name=MPG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 60 0 0 {name=MNG0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 150 0 0 {name=MNG1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=MPB l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=MNB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -90 0 0 {name=MPG0 l=0.13u w=\{wg\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -90 0 0 {name=MPG1 l=0.13u w=\{wg\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 60 0 0 {name=MNG0 l=0.13u w=\{wg\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 150 0 0 {name=MNG1 l=0.13u w=\{wg\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=MPB l=0.13u w=\{wpb\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=MNB l=0.13u w=\{wnb\} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 100 90 0 0 {name=l1 lab=OFF1}
 C {lab_pin.sym} 220 90 0 0 {name=l2 lab=OFF2}
 C {lab_pin.sym} -20 90 0 0 {name=l3 lab=OFF0}

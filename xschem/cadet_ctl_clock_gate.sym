@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname wg=@wg wpb=@wpb wnb=@wnb"
+template="name=x1 wg=1u wpb=1.6u wnb=1u"
 }
 V {}
 S {}
@@ -37,4 +37,5 @@ T {CLKN} -55 32 0 0 0.15 0.15 {}
 T {GCLK} 15 -28 0 0 0.15 0.15 {}
 T {GCLK_N} 5 12 0 0 0.15 0.15 {}
 T {@name} 5 -78 0 0 0.15 0.15 {}
+T {@wg @wpb @wnb} 5 62 0 0 0.15 0.15 {}
 T {@symname} -55 62 0 0 0.15 0.15 {}
