@@ -96,16 +96,16 @@ Charge by node group
    ==========================  ========  =======  =======  ==========
    Group (fJ a cycle)          Flat      Before   After    Loads
    ==========================  ========  =======  =======  ==========
-   clock and clock gates       61.7      58.7     45.8     55
-   thirteen flip-flops         87.8      95.5     84.3     58
-   WLEN                        20.9      21.0     14.2     14
-   replica wordline            23.3      23.3     23.3     23
-   write end                   19.3      19.3     18.8     16
-   sense timing                12.3      13.0     12.3     9
-   SAE driver                  99.9      100.6    101.2    89
-   PRE_N                       58.6      58.5     49.9     57
-   WEN                         26.8      26.7     24.1     29
-   total                       410.6     416.5    373.8    350
+   clock and clock gates       61.7      58.7     46.3     55
+   thirteen flip-flops         87.8      95.5     88.4     58
+   WLEN                        20.9      21.0     19.3     14
+   replica wordline            23.3      23.3     23.2     23
+   write end                   19.3      19.3     19.3     16
+   sense timing                12.3      13.0     13.0     9
+   SAE driver                  99.9      100.6    100.3    89
+   PRE_N                       58.6      58.5     49.7     57
+   WEN                         26.8      26.7     24.0     29
+   total                       410.6     416.5    383.5    350
    ==========================  ========  =======  =======  ==========
 
    Short-circuit current is not where the charge goes. The slow self-timed nodes cost about 3 fJ a cycle in the write end, 3 in the sense-timing stage and 11 in the SAE buffer and driver as READ_END rises, about 1.7 uW together. In the leaf-cell control most of the difference from the loads was in the flip-flops, whose masters follow the pins through minimum transmission gates, and the rest is capacitance. SAE draws about 140 fC a read (170 fJ, about 118 fF), because each drawn column puts two 1.5 um tails, 1.6 um of reset devices and about 5 fF of wire on it, against the 38 fF of the block bench. The external loads (PRE_N, WEN, SAE, DQ, AQ, WLEN and READ_END) take about 205 fJ a cycle, and the clock tree with the flip-flops' own nodes about 100 fJ, half of the clock's share in the gated-clock drivers' own gates and drains. RWL's load is mostly the gate of the sense-timing device (0.75/1.5 um, about 18 fJ a read, less in writes, where its channel is cut).
@@ -120,7 +120,7 @@ Drivers sized for their loads
    The gated-clock NAND went from 1 to 0.6 um and its buffer from 1.6/1 um to 0.8/0.5 um for the five flip-flops on the access clock and 1/0.6 um for the eight on the write clock (the clock gate now takes its output sizes as wg, wpb and wnb). The PRE_N driver went from 2/1 to 1/0.5 um with a 0.3/0.15 um buffer, for the column's 20 to 23 fF, and the WEN driver from 1.6/0.8 to 1/0.5 um with a 0.3/0.15 um buffer, for 22 fF. The WLEN inverter went from 1.6/0.6 to 1.2/0.6 um, and the WLEN NAND keeps 0.6/0.6 um (next note). In the control block bench at tt the control takes 363.8 fJ a write, 295.3 fJ a read and 29.0 fJ in an idle cycle, against 410.5, 319.7 and 32.2 fJ before. CLK to the wordline is 697 ps against 676 ps, most of it from the smaller gated-clock drivers, the read wordline falls 245 ps after SAE against 253 ps, the write wordline is 1.35 ns wide against 1.36 ns, and PRE_N rises 221 ps ahead of the wordline against 231 ps.
 
 Read swing set by the WLEN fall
-   The bitline swing of a read follows the wordline's fall after SAE at about 2 mV a picosecond, because the tails and the wordline pull the bitlines together in that window. A first sizing with a 0.3/0.45 um WLEN NAND and a 0.8/0.3 um WLEN inverter slowed the fall, and the swing at tt rose from 465 to 491 mV (access bench, rerun of the tt deck). With the NAND's PMOS and the inverter's NMOS back at 0.6 um the fall came out faster than before, and the swing read 419 mV, but the 0.45 um NAND pull-down and a 0.5/0.2 um access flip-flop output made CLK to the wordline 52 ps slower in the control block bench (728 against 676 ps at tt). The NAND is 0.6/0.6 um again and the access flip-flop 0.8/0.2 um with a 0.3 um slave gate. The fall of WLEN is a lever on the read swing row, which is open, and a wider NAND PMOS and inverter NMOS would shorten it further for about 1 fJ a cycle each.
+   The bitline swing of a read moved with the time from SAE to the wordline's fall, by 1.5 to 2 mV for each picosecond of that time in the control block bench, because the tails and the wordline both pull the bitlines down in that window (Bitline swing after SAE). A first sizing with a 0.3/0.45 um WLEN NAND and a 0.8/0.3 um WLEN inverter slowed the fall, and the swing at tt rose from 465 to 491 mV (access bench, rerun of the tt deck). With the NAND's PMOS and the inverter's NMOS back at 0.6 um the fall came out faster than before, and the swing read 419 mV, but the 0.45 um NAND pull-down and a 0.5/0.2 um access flip-flop output made CLK to the wordline 52 ps slower in the control block bench (728 against 676 ps at tt). The NAND is 0.6/0.6 um again, the WLEN inverter 1.2/0.6 um and the access flip-flop 0.8/0.2 um with a 0.3 um slave gate, which gives a swing of 450 mV at tt against 465 mV and 697 ps from CLK to the wordline. The fall of WLEN is a lever on the read swing row, which is open, and by the widths' gate and drain capacitance a wider NAND PMOS and inverter NMOS would shorten it further for about 1 fJ a cycle each.
 
 Power
 -----
@@ -163,6 +163,11 @@ Power, third attempt
 
 Power, fourth attempt
    The control was rebuilt from leaf cells of its own (Charge by node group, under Control), with smaller gated-clock drivers, a sense-timing output of 0.8/0.2 um for the decoder's read-end load, and the footed stages dropped. The access bench took 124.4 uW at tt against 123.7 uW before, with the control at 41.65 uW (41.1 before), the decoder 10.57, the precharge, write drivers and sense amplifiers 59.98, the output latches 6.47, the output isolation 4.75 and the array 1.49, from the block ammeters in a copy of the tt deck, on the schematic control with the extracted column. The control's 25 uW line is out of reach by sizing and by removing short-circuit current, which is about 1.7 uW of the 41.65. Its external loads alone take about 20 uW, 8.5 uW of it SAE, so the line needs a lighter SAE load in the column and a clock tree and flip-flops that switch well under the 150 fJ a cycle they take now.
+
+Power, fifth attempt
+   The plain flip-flops and the drivers sized for their loads (Plain and resettable flip-flops, Drivers sized for their loads, under Control) took the access bench to 120.2 uW at tt against 124.4 uW, with the control at 38.35 uW (41.65 before), the decoder 10.56, the precharge, write drivers and sense amplifiers 59.07, the output latches 6.45, the output isolation 4.75 and the array 1.50, from the block ammeters in a copy of the tt deck, on the schematic control with the extracted column. The control's charge fell from 416.5 to 383.5 fJ a cycle (Charge by node group). At tt the read swing is 450 mV against 465 mV and the split 117.7 mV against 117.1 mV. Read access at ss is 2.550 ns at -40 C and 2.641 ns at 105 C, and the split at sf is 84.2 mV at -40 C and 75.7 mV at 105 C, where the same deck with the leaf-cell control reads 76.5 mV. The write wordline at ff is 2.13 times the cell's flip time (2.15 before) and 2.53 times at ff, 1.08 V (2.49), with a write margin of 0.61 and 0.91 ns (margins bench, three samples). The split is 96.4 mV at ff and 128.6 mV at fs (105 C, the lower end of each), every corner read all 80 bits with no quiet-write fault, and the entry write kept 16 bits at ss and sf. A first sizing reached 373.8 fJ a cycle (37.38 uW), but its slower WLEN fall raised the swing to 491 mV (Read swing set by the WLEN fall), and restoring the WLEN NAND and the access flip-flop's output cost 9.7 fJ a cycle.
+
+   The 25 uW line (250 fJ a cycle) stays out of reach. If the smaller SAE load in the column takes 30 to 40 fJ off the SAE driver, the control comes to about 345 to 355 fJ a cycle, 34.5 to 35.5 uW. The estimates below are from the group charges and the loads' widths. SAE would keep about 65 fJ, which leaves 185 fJ for the rest. The loads that the cycle must switch outside the control take about 75 fJ of that: PRE_N about 29 fJ (20.3 fF once the column's precharge is halved), WEN about 16 fJ (22 fF in every write), the eight DQ wires about 20 fJ (every data bit toggles in the access bench's writes) and WLEN, AQ and READ_END into the decoder about 10 fJ. The replica wordline, write end and sense-timing stage take 55.5 fJ, set by the gates of their long tracking devices (the 0.75/1.5 um sense-timing device and the two 0.15/3 um write-end devices), which must keep tracking the cell's access device. That leaves about 55 fJ for the clock, the thirteen flip-flops and the driver chains, which take about 153 fJ now (283.2 fJ without SAE, less the loads and the tracking stages). The flip-flops' clocked gates alone take about 26 fJ (about 1 fF a phase each, five flip-flops every cycle and eight more in writes), and the gated-clock drivers' own gates and drains about 20 fJ. The line therefore needs a different clocking scheme (flip-flops with fewer clocked devices on one phase, or latches for the data), which changes the hold and power-up behaviour the notes above rest on, and tracking stages with smaller gates, rather than more sizing.
 
 Write pulse shorter than the cell's write at ff
    The kit flip-flop control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there, and the macro bench read back 97 of 192 bits at ff. Logic delay speeds up at ff while the cell's long access device slows when hot, so no chain of logic cells tracks it. The rebuilt control ends a write through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the access device does. Its write wordline is 1.44 ns wide at tt (2.1 times a 0.68 ns flip) and 1.30 ns at ff (1.8 times 0.71 ns), and the macro bench reads all 192 bits at ff.
