@@ -190,6 +190,41 @@ Slow write-end node on the wordline NAND
 Operating point of a second decoder
    A second decoder on a ramped rail in the control bench made the operating point fail at ss, whether its rail was at 0 V or powered. That case was moved to a run of its own.
 
+Footed stages on the slow timing nodes
+   The sense-timing and write-end stages were first drawn with a footer in the pull-down of the inverter after each slow node, cut by RWL_LOW or WRITE0 as the stage starts, so that the slowly falling node could draw no short-circuit current. The write-end outputs then floated through the write and were coupled down to -0.19 V, and the access bench at tt stopped with a time step too small at 37.0 ns, in its first write. In the control block bench the footers saved nothing measurable (sense stage and SAE driver 48.4 fJ a cycle against 47.1 fJ). The short-circuit share of these stages is a few fJ a cycle (next note), so they are plain inverters again, drawn as leaf cells with the old sizes. A 4 um write-end device, tried with the footers to make up for their earlier trip, lengthened the write wordline from 1.36 to 1.69 ns at tt and was returned to 3 um.
+
+Charge by node group
+   The control's charge was split by node group with each group's elements on a VDDP of their own behind a 0 V ammeter, in a rerun of an access run folder (``scripts/control_charge.py``), averaged over the alternating writes and reads of the access bench at tt. Flat is the control of commit 7808565, before is the control drawn from its leaf cells (commit 23c7755), and after is the present control, with plain flip-flops and drivers sized for their loads (Plain and resettable flip-flops, Drivers sized for their loads). All three are on the schematic control with the extracted column. The loads column is an estimate for the leaf-cell control: C V\ :sup:`2` of every node the group drives, each rising once per event, from the widths in the netlist at 1.69 and 1.44 fF/um of NMOS and PMOS gate and 0.90 and 0.73 fF/um of drain (the kit's tt models, 0.13 um), and for SAE the charge its driver draws while SAE rises.
+
+   ==========================  ========  =======  =======  ==========
+   Group (fJ a cycle)          Flat      Before   After    Loads
+   ==========================  ========  =======  =======  ==========
+   clock and clock gates       61.7      58.7     46.3     55
+   thirteen flip-flops         87.8      95.5     88.4     58
+   WLEN                        20.9      21.0     19.3     14
+   replica wordline            23.3      23.3     23.2     23
+   write end                   19.3      19.3     19.3     16
+   sense timing                12.3      13.0     13.0     9
+   SAE driver                  99.9      100.6    100.3    89
+   PRE_N                       58.6      58.5     49.7     57
+   WEN                         26.8      26.7     24.0     29
+   total                       410.6     416.5    383.5    350
+   ==========================  ========  =======  =======  ==========
+
+   Short-circuit current is not where the charge goes. The slow self-timed nodes cost about 3 fJ a cycle in the write end, 3 in the sense-timing stage and 11 in the SAE buffer and driver as READ_END rises, about 1.7 uW together. In the leaf-cell control most of the difference from the loads was in the flip-flops, whose masters follow the pins through minimum transmission gates, and the rest is capacitance. SAE draws about 140 fC a read (170 fJ, about 118 fF), because each drawn column puts two 1.5 um tails, 1.6 um of reset devices and about 5 fF of wire on it, against the 38 fF of the block bench. The external loads (PRE_N, WEN, SAE, DQ, AQ, WLEN and READ_END) take about 205 fJ a cycle, and the clock tree with the flip-flops' own nodes about 100 fJ, half of the clock's share in the gated-clock drivers' own gates and drains. RWL's load is mostly the gate of the sense-timing device (0.75/1.5 um, about 18 fJ a read, less in writes, where its channel is cut).
+
+Reset in every flip-flop
+   The thirteen flip-flops were first one drawing, so the reset that only the access flip-flop needs (a NAND in the master and a NOR at the output, tied off in the other twelve) was in all of them. The output NOR's widths and the slave gate were set per instance, but the master NAND and the NOR's extra drain still cost about 8 fJ a cycle against plain flip-flops, more than the smaller gated-clock drivers (1 um NAND and a 1.6/1 um inverter, from 1.2 um and 2.0 to 2.4/1.2 um) saved. The flip-flops are now two drawings (next note).
+
+Plain and resettable flip-flops
+   The twelve flip-flops without reset use a plain drawing (cadet_dff), and the access flip-flop keeps its reset in a drawing of its own (cadet_dffr). In the plain flip-flop the master's NAND is a 0.3/0.15 um inverter and the output NOR an inverter, whose single PMOS needs half the width of the two in series: 0.5/0.3 um on the address outputs, 0.3/0.2 um on the data outputs and 0.25/0.15 um on WEQ. The access flip-flop's output went from 0.8/0.3 to 0.5/0.2 um with a 0.15 um slave gate, for the 1.3 fF of the WLEN NAND and about 1 fF of the precharge NAND. Every flip-flop keeps its clocked keepers and minimum clocked devices, about 1 fF on each clock phase, and all of them take CK and CKB from their clock gate, with no local clock inverters. Unclocked ratioed keepers would halve those gates but were not tried, because the master is written through a minimum transmission gate from a 0.15 um inverter. The data flip-flops are clocked only in writes and the address flip-flops only in accesses. Their masters follow the pins while the gated clock is low, which in the access bench costs no extra transitions: each data pin changes once a cycle, and a master held shut through the reads would take the same step at the next write. The power-up start is unchanged. Only the access flip-flop is reset, by PRE_HOLD through the reset NOR, and the other flip-flops come up in any state behind the gated clocks, which PRE_HOLD holds off.
+
+Drivers sized for their loads
+   The gated-clock NAND went from 1 to 0.6 um and its buffer from 1.6/1 um to 0.8/0.5 um for the five flip-flops on the access clock and 1/0.6 um for the eight on the write clock (the clock gate now takes its output sizes as wg, wpb and wnb). The PRE_N driver went from 2/1 to 1/0.5 um with a 0.3/0.15 um buffer, for the column's 20 to 23 fF, and the WEN driver from 1.6/0.8 to 1/0.5 um with a 0.3/0.15 um buffer, for 22 fF. The WLEN inverter went from 1.6/0.6 to 1.2/0.6 um, and the WLEN NAND keeps 0.6/0.6 um (next note). In the control block bench at tt the control takes 363.8 fJ a write, 295.3 fJ a read and 29.0 fJ in an idle cycle, against 410.5, 319.7 and 32.2 fJ before. CLK to the wordline is 697 ps against 676 ps, most of it from the smaller gated-clock drivers, the read wordline falls 245 ps after SAE against 253 ps, the write wordline is 1.35 ns wide against 1.36 ns, and PRE_N rises 221 ps ahead of the wordline against 231 ps.
+
+Read swing set by the WLEN fall
+   The bitline swing of a read moved with the time from SAE to the wordline's fall, by 1.5 to 2 mV for each picosecond of that time in the control block bench, because the tails and the wordline both pull the bitlines down in that window (Bitline swing after SAE). A first sizing with a 0.3/0.45 um WLEN NAND and a 0.8/0.3 um WLEN inverter slowed the fall, and the swing at tt rose from 465 to 491 mV (access bench, rerun of the tt deck). With the NAND's PMOS and the inverter's NMOS back at 0.6 um the fall came out faster than before, and the swing read 419 mV, but the 0.45 um NAND pull-down and a 0.5/0.2 um access flip-flop output made CLK to the wordline 52 ps slower in the control block bench (728 against 676 ps at tt). The NAND is 0.6/0.6 um again, the WLEN inverter 1.2/0.6 um and the access flip-flop 0.8/0.2 um with a 0.3 um slave gate, which gives a swing of 450 mV at tt against 465 mV and 697 ps from CLK to the wordline. The fall of WLEN is a lever on the read swing row, which is open, and by the widths' gate and drain capacitance a wider NAND PMOS and inverter NMOS would shorten it further for about 1 fJ a cycle each.
+
 Decoder
 -------
 
@@ -338,7 +373,15 @@ Power, third attempt
    The sense amplifier was rebuilt for energy (one divider per trim weight, a 4/0.36 um input pair, a 1/0.3 um latch, isolation of the inputs at SAE), which cut a firing from 154 to 73.6 fJ at the worst code at tt in its block bench, and the drawn column replaced the schematic one. The access bench then took 123.8 uW at tt against 100 uW. The control is still about twice its 18 uW line, because its clock gates, delay inverters on the pins and the PRE_N, SAE and WEN drivers switch every access, and the sense amplifiers' share is about 30 uW at 50 MHz of reads. The next steps are the control's drivers (A0 at the root of the decoder tree, smaller gated-clock drivers now that the pins are delayed, a narrower sense-timing device). After three recorded attempts the row stays open with its best figure.
 
 Power, fourth attempt
-   With the read wordline ended at SAE, the decoder resized and the output latch driven from OUT and OUTB (Decoder and Output stage), the access bench took 118.2 uW at tt against 123.7 uW. The power rerun of that run split it as control 41.2 uW, decoder 8.9996 uW (at its 9 uW line with nothing to spare), precharge, write drivers and sense amplifiers 58.9 uW, output latches 3.50 uW, array 1.50 uW and isolation 4.56 uW. The first cut of this attempt (first row of the table in Driver and tree sizes) took 119.0 uW: control 41.3, decoder 9.75, columns 58.9, output latches 3.50, array 1.49 and isolation 4.56 uW. Across the decoder variants of that table only the decoder and the columns moved, the columns from 58.9 to 59.4 uW with the widest swing. The row stays open, and the control is the block furthest above its line.
+   The control was rebuilt from leaf cells of its own (Charge by node group, under Control), with smaller gated-clock drivers, a sense-timing output of 0.8/0.2 um for the decoder's read-end load, and the footed stages dropped. The access bench took 124.4 uW at tt against 123.7 uW before, with the control at 41.65 uW (41.1 before), the decoder 10.57, the precharge, write drivers and sense amplifiers 59.98, the output latches 6.47, the output isolation 4.75 and the array 1.49, from the block ammeters in a copy of the tt deck, on the schematic control with the extracted column. The control's 25 uW line is out of reach by sizing and by removing short-circuit current, which is about 1.7 uW of the 41.65. Its external loads alone take about 20 uW, 8.5 uW of it SAE, so the line needs a lighter SAE load in the column and a clock tree and flip-flops that switch well under the 150 fJ a cycle they take now.
+
+Power, fifth attempt
+   The plain flip-flops and the drivers sized for their loads (Plain and resettable flip-flops, Drivers sized for their loads, under Control) took the access bench to 120.2 uW at tt against 124.4 uW, with the control at 38.35 uW (41.65 before), the decoder 10.56, the precharge, write drivers and sense amplifiers 59.07, the output latches 6.45, the output isolation 4.75 and the array 1.50, from the block ammeters in a copy of the tt deck, on the schematic control with the extracted column. The control's charge fell from 416.5 to 383.5 fJ a cycle (Charge by node group). At tt the read swing is 450 mV against 465 mV and the split 117.7 mV against 117.1 mV. Read access at ss is 2.550 ns at -40 C and 2.641 ns at 105 C, and the split at sf is 84.2 mV at -40 C and 75.7 mV at 105 C, where the same deck with the leaf-cell control reads 76.5 mV. The write wordline at ff is 2.13 times the cell's flip time (2.15 before) and 2.53 times at ff, 1.08 V (2.49), with a write margin of 0.61 and 0.91 ns (margins bench, three samples). The split is 96.4 mV at ff and 128.6 mV at fs (105 C, the lower end of each), every corner read all 80 bits with no quiet-write fault, and the entry write kept 16 bits at ss and sf. A first sizing reached 373.8 fJ a cycle (37.38 uW), but its slower WLEN fall raised the swing to 491 mV (Read swing set by the WLEN fall), and restoring the WLEN NAND and the access flip-flop's output cost 9.7 fJ a cycle.
+
+   The 25 uW line (250 fJ a cycle) stays out of reach. If the smaller SAE load in the column takes 30 to 40 fJ off the SAE driver, the control comes to about 345 to 355 fJ a cycle, 34.5 to 35.5 uW. The estimates below are from the group charges and the loads' widths. SAE would keep about 65 fJ, which leaves 185 fJ for the rest. The loads that the cycle must switch outside the control take about 75 fJ of that: PRE_N about 29 fJ (20.3 fF once the column's precharge is halved), WEN about 16 fJ (22 fF in every write), the eight DQ wires about 20 fJ (every data bit toggles in the access bench's writes) and WLEN, AQ and READ_END into the decoder about 10 fJ. The replica wordline, write end and sense-timing stage take 55.5 fJ, set by the gates of their long tracking devices (the 0.75/1.5 um sense-timing device and the two 0.15/3 um write-end devices), which must keep tracking the cell's access device. That leaves about 55 fJ for the clock, the thirteen flip-flops and the driver chains, which take about 153 fJ now (283.2 fJ without SAE, less the loads and the tracking stages). The flip-flops' clocked gates alone take about 26 fJ (about 1 fF a phase each, five flip-flops every cycle and eight more in writes), and the gated-clock drivers' own gates and drains about 20 fJ. The line therefore needs a different clocking scheme (flip-flops with fewer clocked devices on one phase, or latches for the data), which changes the hold and power-up behaviour the notes above rest on, and tracking stages with smaller gates, rather than more sizing.
+
+Power, sixth attempt
+   Made beside the fourth and fifth attempts, on the flat control of commit 7808565: with the read wordline ended at SAE, the decoder resized and the output latch driven from OUT and OUTB (Decoder and Output stage), the access bench took 118.2 uW at tt against 123.7 uW. The power rerun of that run split it as control 41.2 uW, decoder 8.9996 uW (at its 9 uW line with nothing to spare), precharge, write drivers and sense amplifiers 58.9 uW, output latches 3.50 uW, array 1.50 uW and isolation 4.56 uW. The first cut of this attempt (first row of the table in Driver and tree sizes) took 119.0 uW: control 41.3, decoder 9.75, columns 58.9, output latches 3.50, array 1.49 and isolation 4.56 uW. Across the decoder variants of that table only the decoder and the columns moved, the columns from 58.9 to 59.4 uW with the widest swing. The row stays open, and the control is the block furthest above its line.
 
 Write pulse shorter than the cell's write at ff
    The kit flip-flop control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there, and the macro bench read back 97 of 192 bits at ff. Logic delay speeds up at ff while the cell's long access device slows when hot, so no chain of logic cells tracks it. The rebuilt control ends a write through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the access device does. Its write wordline is 1.44 ns wide at tt (2.1 times a 0.68 ns flip) and 1.30 ns at ff (1.8 times 0.71 ns), and the macro bench reads all 192 bits at ff.
