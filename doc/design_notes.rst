@@ -3,6 +3,48 @@ Design notes
 
 Each note records a design failure met while building CADET, with its cause and the fix that was made.
 
+Design margins
+--------------
+
+Power is taken out of the design and never out of these margins. Each is the design's own target, held inside the row that it protects, and a change that costs one of them is undone and another lever found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 20 36
+
+   * - Row
+     - Limit
+     - Target
+     - Why the margin is kept
+   * - read_access at ss, 1.08 V, -40 and 105 C
+     - at most 3.0 ns
+     - at most 2.7 ns
+     - ss at both temperatures is the slowest read, and the sense amplifier's decision there moves most with its tail and isolation
+   * - bitline_split at every corner
+     - at least 50 mV
+     - at least 75 mV
+     - the sense amplifier decides within its 0.3 ns line on this split, and sf, where the cell is slow and the timing chain is not, is the weakest corner
+   * - cell_write_ratio, at ff and at ff with 1.08 V
+     - at least 1.5
+     - at least 2.0
+     - the write wordline is timed by long NMOS stages that track the cell's access device, and no logic delay tracks it at ff
+   * - cell_write_margin, cell_read_disturb
+     - at least 0 ns, at least 0 mV
+     - as they stand (0.62 ns, 386 mV)
+     - the cell was sized once and its rows are run on the schematic cell with the column's loads
+   * - access_data, quiet_writes, entry_write
+     - 80 bits, 0, 16 bits
+     - exactly the limit
+     - counts with no margin to spend
+   * - offset_after_trim, trim_step, trim_range
+     - within 12 mV, 2.5 to 4 mV, at least 0 mV
+     - as they stand (8.75 mV, 3.80 mV, 0.21 mV)
+     - the trim window is narrow, and any change on SAE, the tail or the integration nodes moves the amplifier's offset (Sense amplifier)
+   * - model_agreement
+     - at most 15 %
+     - as it stands (5.6 %)
+     - the model's long runs stand in for what CI cannot simulate
+
 Bitcell
 -------
 
@@ -326,6 +368,9 @@ Driver and tree sizes
 
 Slow enable edge at sf
    With a 0.2 um NMOS in the enable inverter (second last row above) the access bench at sf, -40 C stopped at 176.9 ns with a time step too small at the bench's clock buffer, 1.9 ns after the edge of a write. With the enable inverter's NMOS at 0.25 or 0.3 um the same deck ran through, so ENB's slow fall into the root and the eight pull-downs was taken as the cause, as with the slow nodes in Time steps that collapsed at one point. The NMOS stays at 0.3 um, which costs about 0.05 uW at tt.
+
+Slow enable rise at ss, 105 C
+   With the control's drivers sized for their loads and the decoder's enable inverter at 0.45/0.3 um, the access bench at ss, 105 C stopped at 77.99 ns with a time step too small at the bench's clock buffer, 2.99 ns after the edge of a write, as WRITE6 fell and WLEN with it. Each change had run through that corner on its own. The same deck ran through with the trapezoidal method, with a 50 ps largest step, and with the enable PMOS at 0.6 um. The PMOS is 0.6 um again, as in the first cut of the resized decoder, so ENB rises into the root and the eight pull-downs as fast as it did before. The access bench at ss then read 2.52 ns at -40 C and 2.62 ns at 105 C with all 80 bits.
 
 Output stage
 ------------

@@ -11,7 +11,7 @@ ROOT_WIDTH = '0.6u'
 TREE_WIDTHS = {2: '0.6u', 1: '0.5u', 0: '0.4u'}
 PULL_DOWN_WIDTH = '0.15u'
 READ_END_WIDTH = '0.3u'
-ENABLE_SIZES = ('0.45u', '0.3u')
+ENABLE_SIZES = ('0.6u', '0.3u')
 FIRST_DRIVER_SIZES = ('0.3u', '0.3u')
 WORDLINE_DRIVER_SIZES = ('1.2u', '0.6u')
 
