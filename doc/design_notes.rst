@@ -558,7 +558,7 @@ d_cosim output delay
    d_cosim delays its outputs by 1 ns unless told otherwise, which put the sequencer's outputs 1 ns after the clock. The model sets delay=0.2n, about a kit flip-flop's clock-to-output, and kit buffers drive the macro pins.
 
 Time steps that collapsed at one point
-   Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). In the two that were examined a slow node was passing a gate's threshold (the gated clocks in the margin run, the write-end node in the macro run). Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA.
+   Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). In the two that were examined a slow node was passing a gate's threshold (the gated clocks in the margin run, the write-end node in the macro run). Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA. After the control's drivers were sized for their loads, two more runs stopped the same way at the end of a write, as the write-end node passed the threshold of its buffer: the access bench at ss, 105 C (77.99 ns) and the model's transistor read at tt (26.76 ns). Fifty Newton iterations a time point instead of ten stopped both at the same instants, and an abstol of 100 pA passed both, so the macro's configurations now set 100 pA. The drawn column's configuration keeps 10 pA.
 
 CI time
    The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns). The whole .ci/run then took 1133 s on 8 cores and about 2.4 CPU-hours (design review, R8).
