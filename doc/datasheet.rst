@@ -207,6 +207,8 @@ Power by block
 
 Average power of each block at tt over the access bench's alternating write and read cycles at 100 MHz. The split comes from a rerun of the access bench's tt deck with a 0 V ammeter in the supply of each group of blocks inside cadet_macro (make datasheet-power), and the rest is the macro's power less the blocks. The columns' share holds the precharge, the write drivers and the sense amplifiers on VDDP, and the array's is the cells on VDD.
 
+The plot is from the run of commit 334a40a. For the run of commit cce1e4c the rerun with the ammeters did not finish (design notes, Power, seventh attempt), and that run's whole-macro figure is 113.8 uW.
+
 .. image:: power_split.png
    :width: 100%
 
@@ -263,11 +265,11 @@ Model
 
 model/cadet_macro_model.sv is a timed real-number model of cadet_macro with the same pins, and the periphery rail (VDDP) and the split at SAE as real outputs. At every corner the model bench of the signoff run takes its figures from block simulations through the kit's models: the path from CLK to the wordline and to SAE (control and decoder, SAE loaded by the eight sense amplifiers), the bitline split rate and the SAE-to-Q delay (a column with its decoder, output latch and Q load), the header's rail rise and fall, and the sense amplifier's offset and trim step (the offset command's deck on nominal devices, so every column takes the nominal offset of its corner). A read returns the stored bit when the split at SAE, less the column's offset after trim, has the right sign, and Q changes one column access time after the edge. An access while the rail is down or clamped, a clamp that rises during a wordline, and a header that turns off or on with the clamps low make the data unknown, so a slip of the sequencer shows in the data.
 
-Two of the model's figures are known to stand apart from the whole macro. The header deck carries the header and its own decap on VDDP but not the periphery's capacitance, so the model's rail rise is short by that load. The column deck's split at SAE reads 167 mV at tt against 121 mV in the access bench, a difference that has not been explained, and the model's read decision has a wide margin either way.
+Two of the model's figures are known to stand apart from the whole macro. The header deck carries the header and its own decap on VDDP but not the periphery's capacitance, so the model's rail rise is short by that load. The column deck's split at SAE reads 51 mV at tt and 27 mV at ss, against 119 mV and 108 mV in the access bench. Before the read wordline ended at SAE it read 167 mV at tt against 121 mV. Neither difference has been explained, and the model's read decision still has a margin over the offset after trim at every corner.
 
-In the same run a short transistor read of the whole macro (power-up, two writes, two reads that toggle every bit, with the drawn column extracted) is compared with the model's read of the same pattern. The model bench took about 77 s of CPU a corner.
+In the same run a short transistor read of the whole macro (power-up, two writes, two reads that toggle every bit, with the drawn column extracted) is compared with the model's read of the same pattern. The model bench took about 95 s of CPU a corner.
 
-.. list-table:: Model against the transistors, signoff run of commit 334a40a
+.. list-table:: Model against the transistors, signoff run of commit cce1e4c
    :header-rows: 1
 
    * - Corner
@@ -277,41 +279,41 @@ In the same run a short transistor read of the whole macro (power-up, two writes
      - Offset, nominal (mV)
      - Trim step (mV)
    * - tt
-     - 1.567
-     - 1.605
-     - 2.39
-     - -0.05
-     - 3.79
+     - 1.603
+     - 1.597
+     - 0.39
+     - -0.70
+     - 3.83
    * - ss
-     - 2.458
-     - 2.605
-     - 5.63
-     - -2.40
-     - 2.80
+     - 2.553
+     - 2.578
+     - 0.96
+     - -2.90
+     - 2.81
    * - ff
-     - 1.165
-     - 1.201
-     - 3.00
-     - 4.60
-     - 4.72
+     - 1.182
+     - 1.191
+     - 0.74
+     - 3.40
+     - 4.78
    * - sf
-     - 1.894
-     - 1.980
-     - 4.35
-     - -1.92
-     - 2.92
+     - 1.946
+     - 1.953
+     - 0.34
+     - -2.43
+     - 2.95
    * - fs
-     - 2.078
+     - 2.119
      - 2.133
-     - 2.56
-     - 2.76
-     - 3.64
+     - 0.66
+     - 1.98
+     - 3.65
 
 Two longer runs use the model on the parameter files of that signoff run (make model-random and make model-trim).
 
 The random run drives the model and rtl/cadet_sequencer.sv with 10,000 accesses at random addresses and data (4,934 writes, 5,066 reads and 98 power-down cycles, seed 1) and checks every read against a reference memory. It read no word wrong at any of the five corners.
 
-The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (1.28 mV and 10.08 mV), chooses each column's code at tt on the model's tt step, and holds it at every corner, where the nominal offset and the step are the model's figures for that corner. The trim is linear in the code, with one step a corner, so it leaves out the alternating steps of bit 0 and the spread of the step between samples.
+The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (0.59 mV and 10.11 mV), chooses each column's code at tt on the model's tt step, and holds it at every corner, where the nominal offset and the step are the model's figures for that corner. The trim is linear in the code, with one step a corner, so it leaves out the alternating steps of bit 0 and the spread of the step between samples.
 
 .. list-table:: Production trim of 1,024 model columns
    :header-rows: 1
@@ -322,26 +324,26 @@ The production trim draws 1,024 columns from a normal spread with the mean and s
      - Spread after trim, sigma (mV)
    * - tt
      - 100
-     - 2.33
-     - 1.11
+     - -2.57
+     - 1.12
    * - ss
      - 100
-     - -11.36
-     - 2.79
+     - -11.90
+     - 2.89
    * - ff
      - 99.90
-     - 12.68
-     - 2.81
+     - 12.66
+     - 2.80
    * - sf
      - 100
-     - -10.01
-     - 2.49
+     - -10.46
+     - 2.56
    * - fs
      - 100
-     - 6.21
-     - 1.14
+     - 5.54
+     - 1.20
 
-The chosen codes have a mean of 0.32 and a standard deviation of 2.68 codes, and 15 of the 1,024 columns take a full code (±7). One column misses the ±12 mV row at ff, where the step is 4.72 mV against 3.79 mV at tt, so a column trimmed near full code at tt overshoots when hot and fast. The 20-sample offset row cannot show a yield of this order. It is an estimate from the linear model, not a transistor result.
+The chosen codes have a mean of 0.13 and a standard deviation of 2.64 codes, and 13 of the 1,024 columns take a full code (±7). One column misses the ±12 mV row at ff, where the step is 4.78 mV against 3.83 mV at tt, so a column trimmed near full code at tt overshoots when hot and fast. The 20-sample offset row cannot show a yield of this order. It is an estimate from the linear model, not a transistor result.
 
 Regenerating the datasheet
 --------------------------

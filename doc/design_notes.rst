@@ -6,7 +6,7 @@ Each note records a design failure met while building CADET, with its cause and 
 Design margins
 --------------
 
-Power is taken out of the design and never out of these margins. Each is the design's own target, held inside the row that it protects, and a change that costs one of them is undone and another lever found.
+Power is taken out of the design and never out of these margins. Each is the design's own target, held inside the row that it protects, and a change that costs one of them is undone and another lever found. In the clean CI run of commit cce1e4c two of them were below where they stood: the write wordline at ff came to 2.09 times the cell's flip time against 2.15 (still above its 2.0 target), and the worst offset after trim to 8.97 mV at ff against 8.75 mV, while the trim reach rose from 0.21 to 0.61 mV (Write wordline and offset after the power work).
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Power is taken out of the design and never out of these margins. Each is the des
      - the write wordline is timed by long NMOS stages that track the cell's access device, and no logic delay tracks it at ff
    * - cell_write_margin, cell_read_disturb
      - at least 0 ns, at least 0 mV
-     - as they stand (0.62 ns, 386 mV)
+     - as they stood before the power work (0.62 ns, 386 mV)
      - the cell was sized once and its rows are run on the schematic cell with the column's loads
    * - access_data, quiet_writes, entry_write
      - 80 bits, 0, 16 bits
@@ -38,11 +38,11 @@ Power is taken out of the design and never out of these margins. Each is the des
      - counts with no margin to spend
    * - offset_after_trim, trim_step, trim_range
      - within 12 mV, 2.5 to 4 mV, at least 0 mV
-     - as they stand (8.75 mV, 3.80 mV, 0.21 mV)
+     - as they stood before the power work (8.75 mV, 3.80 mV, 0.21 mV)
      - the trim window is narrow, and any change on SAE, the tail or the integration nodes moves the amplifier's offset (Sense amplifier)
    * - model_agreement
      - at most 15 %
-     - as it stands (5.6 %)
+     - as it stood before the power work (5.6 %)
      - the model's long runs stand in for what CI cannot simulate
 
 Bitcell
@@ -428,6 +428,12 @@ Power, fifth attempt
 Power, sixth attempt
    Made beside the fourth and fifth attempts, on the flat control of commit 7808565: with the read wordline ended at SAE, the decoder resized and the output latch driven from OUT and OUTB (Decoder and Output stage), the access bench took 118.2 uW at tt against 123.7 uW. The power rerun of that run split it as control 41.2 uW, decoder 8.9996 uW (at its 9 uW line with nothing to spare), precharge, write drivers and sense amplifiers 58.9 uW, output latches 3.50 uW, array 1.50 uW and isolation 4.56 uW. The first cut of this attempt (first row of the table in Driver and tree sizes) took 119.0 uW: control 41.3, decoder 9.75, columns 58.9, output latches 3.50, array 1.49 and isolation 4.56 uW. Across the decoder variants of that table only the decoder and the columns moved, the columns from 58.9 to 59.4 uW with the widest swing. The row stays open, and the control is the block furthest above its line.
 
+Power, seventh attempt
+   The control of the fifth attempt, the decoder, output stage and read end of the sixth, and the column's 0.15 um precharge and SAE branch change, merged, with the decoder's enable PMOS at 0.6 um (Slow enable rise at ss, 105 C), took the access bench to 113.8 uW at tt in the clean CI run of commit cce1e4c, against 123.7 uW before the fourth attempt. The read swing at tt came to 254 mV and the split at sf to 93.1 mV. The rerun of that run's tt deck with an ammeter in each block's supply (make datasheet-power) had not finished after 50 minutes of CPU, against 4.2 minutes for the deck itself, so this run's split by block was not measured, and the datasheet's power plot still shows the run of commit 334a40a. Earlier reruns of the merged design with the ammeters crawled the same way through the first cycle after power-up, and one with a 50 ps largest step was too slow to finish as well. The split of each part before the merge is in the fourth to sixth attempts. The row stays open. The control's line needs SAE's load cut in the sense amplifier's mirrored drawing and a lighter clocking scheme (fifth attempt), and the sense amplifiers' line the amplifier's own rework.
+
+Write wordline and offset after the power work
+   In the clean CI run of commit cce1e4c the worst write wordline at ff was 2.09 times the cell's flip time (sample 15: a 1.204 ns wordline over a 0.577 ns flip), against 2.15 on sample 20 in the run of commit 334a40a, where sample 20 now reads 2.17. The worst moved to another sample as the wordline's edges changed with the smaller wordline drivers and the control's drivers, and the three-sample margin runs made during the work (2.13 to 2.23) did not reach sample 15. It stays above the 2.0 target and has not been won back. The worst offset after trim rose from 8.75 mV (ff, sample 14) to 8.97 mV (ff, sample 19) after SAE's Metal2 branch was removed from the column, which moved the amplifier's nominal offset at every corner (Sense amplifier, SAE load), while the trim reach at tt rose from 0.21 to 0.61 mV. Both are to be won back with the sense amplifier's mirrored drawing, which removes the SAE couplings that set the offset's corner shift.
+
 Write pulse shorter than the cell's write at ff
    The kit flip-flop control ended a write about 0.44 ns after the wordline rose at ff, 1.32 V, 105 C, while the cell needs 0.49 ns there, and the macro bench read back 97 of 192 bits at ff. Logic delay speeds up at ff while the cell's long access device slows when hot, so no chain of logic cells tracks it. The rebuilt control ends a write through two stages that each pull down through one 0.15/3 um NMOS, so the pulse slows as the access device does. Its write wordline is 1.44 ns wide at tt (2.1 times a 0.68 ns flip) and 1.30 ns at ff (1.8 times 0.71 ns), and the macro bench reads all 192 bits at ff.
 
@@ -526,6 +532,9 @@ Unequal input wiring
 
 Benches and measures
 --------------------
+
+Plot labels after the first plot
+   The plot command names each plot's run from the checkout's state when it draws that plot, and it writes the access plot into doc/ before the wake and power plots. Drawn into doc/, the later plots were therefore labelled with local changes that were only the first plot. The plots of the clean CI run of commit cce1e4c were drawn into a folder outside the checkout and copied into doc/. The command itself is unchanged.
 
 Wake bench stopped at ff with wcs passives
    At the crossing of ff, 1.32 V and 105 C with wcs capacitors and resistors, the wake bench stopped at 76.5 ns, during the write of word 1 after the first wake, with a time step too small. The stop lay on the slow write-end node where it drove the wordline NAND (Slow write-end node on the wordline NAND). With the NAND fed two inverters later the same crossing woke in 30.98 ns with 0.71 uA in power-down (make crossings, wake at ff_wcs, schematic).

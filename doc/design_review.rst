@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete failing cases through it by hand, and the plan was changed for each finding below. A second reading of the plan against the specification found two more cases (S1 and S2). This table keeps each finding with its severity, the fix as built, and the test or run that covers it. A run that has not been made, or that failed, is said so plainly.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete failing cases through it by hand, and the plan was changed for each finding below. A second reading of the plan against the specification found two more cases (S1 and S2). R20 to R24 came from a reading of the landed tree with its power split by block, R25 to R28 from a reading of the revised power plan, and R29 from the model's production trim and two nominal runs of the offset command. This table keeps each finding with its severity, the fix as built, and the test or run that covers it. A run that has not been made, or that failed, is said so plainly.
 
 Findings
 --------
@@ -54,7 +54,7 @@ Findings
      - medium
      - Offset by bisection and the other benches came to about 25 minutes of CI on 8 cores.
      - The offset command takes one transient per offset, a staircase that fires the amplifier at each step.
-     - The whole .ci/run in a clean clone of commit 334a40a on 8 cores with an empty HOME took 1159 s, and its processes used 8,970 s of CPU (user and system time, about 2.5 CPU-hours). The macro configuration's spec check took 1114 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the command benches from their own cpu_s figures or their run folders' times): macro 2760 s over five corners (about 9.2 minutes a run), access 1673 s over seven runs (about 4 minutes), wake 418 s over three, entry_write 293 s over two, cell margins 1195 s over 120 runs (about 10 s a run), offset 2090 s over 100 runs (about 21 s a run), trim step 11 s, model 383 s over five corners (about 77 s a corner, inside its 3-minute line), the sequencer's testbench and reset test 0.2 s, and the sequencer's flow 62 s of CPU (79 s of wall time, one thread). The three faults of the macro configuration (trim_sign, model_step, sequencer) took 19 s of wall time together, and the drawn column's configuration with its fault about 20 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. A CI run before the benches were shortened took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time).
+     - The whole .ci/run in a clean clone of commit cce1e4c on 8 cores with an empty HOME took 1387 s, and its processes used 9,539 s of CPU (user and system time, about 2.65 CPU-hours). The macro configuration's spec check took 1333 s. CPU time of each bench, summed from ngspice's elapsed time with eight runs at once (the command benches from their own cpu_s figures or their run folders' times): macro 2972 s over five corners (about 9.9 minutes a run), access 1761 s over seven runs (about 4.2 minutes), wake 552 s over three, entry_write 433 s over two, cell margins 1641 s over 120 runs (about 14 s a run), offset 2677 s over 100 runs (about 27 s a run), trim step 13 s, model 477 s over five corners (about 95 s a corner, inside its 3-minute line), the sequencer's testbench and reset test 0.2 s, and the sequencer's flow 70 s of CPU. The three faults of the macro configuration (trim_sign, model_step, sequencer) took 23 s of wall time together, and the drawn column's configuration with its fault about 24 s. The cell-margin bench is over its 5 s line and the offset command over its 20 s, while the whole run is inside its 30 minutes and 3 CPU-hours. A CI run before the benches were shortened took 2111 s and about 4.5 CPU-hours; what was cut is recorded in the design notes (CI time). A stray Python process from an earlier diagnosis held one core for the whole run, and the datasheet's power rerun ran beside its last 25 minutes at the lowest priority.
    * - S1
      - high
      - The output latch was cleared by PRE_HOLD, which rises half a cycle after the edge that samples PD, so a read accepted at that edge lost its data before the system sampled Q at the next edge.
@@ -121,6 +121,56 @@ Findings
      - Decoder, wordline and a full-load replica wordline would take 13 to 15 uW against 6 uW.
      - The replica wordline's driver is a quarter of a wordline driver, and decoder, wordline and replica share one line of 9 uW.
      - The decoder's block-bench energy, 85 fJ a write and 80 fJ a read at tt, about 8 uW at 100 MHz; measured in the access bench as 7.8 uW with an ammeter in the decoder's supply.
+   * - R20
+     - high
+     - Average power stayed at 123.7 uW at tt against 100 uW after three attempts, and the notes beside the row named next steps rather than a bound.
+     - One line a block, each from its own loads, summing to 87.5 uW (control 25, decoder 9, sense amplifiers 20, precharge, write drivers and bitlines 22, output 10, array 1.5). The control, decoder, output stage and read end were reworked here; the sense amplifier's line waits on its own rework and drawing (R23, R24, R26, R29).
+     - The access bench's power at tt and its split by block after each attempt, recorded with the attempt in the design notes (Power). In the clean CI run of commit cce1e4c the access bench took 113.8 uW at tt against 123.7 uW before. That run's split by block was not measured, because its rerun with the block ammeters did not finish (design notes, Power, seventh attempt); the splits of the fourth to sixth attempts are recorded.
+   * - R21
+     - medium
+     - The read wordline stayed up about 0.3 ns after SAE, and both bitlines dipped as the tails opened before the inputs were isolated, so the read swing was 466 mV at tt.
+     - The read wordline ends at SAE: the control raises READ_END one inverter ahead of SAE in reads only, and a 0.3 um NMOS on each of the decoder's NOR nodes pulls the open node down against the tree until ENB rises (cadet_decoder). SAE's driver, the tail and the isolation are unchanged.
+     - read_swing at tt and bitline_high_min_mv at every corner in the access bench. In the clean CI run of commit cce1e4c read_swing was 254 mV at tt (466 mV before), and the lowest high bitline of a read was 1.07 V at tt, 0.98 V at ss and sf, 0.95 V at fs and 1.14 V at ff.
+   * - R22
+     - medium
+     - In a write the undriven bitline of a flipping column followed the cell from 1.2 to about 0.85 V before the write driver's NMOS held it.
+     - Not built. Keepers cost more than the droop: drawn in the write driver they added 1.24 fF to each bitline and cut the split at tt from 121 to 110 mV while the columns' power rose from 59.9 to 60.9 uW; beside the equaliser they still cost power. The reasons and figures are in the design notes (High bitline of a write).
+     - The power split of the access bench at tt with and without the keepers (design notes, Column power, precharge and write hold); the cell-margin rows at every corner in CI.
+   * - R23
+     - medium
+     - The trim reach covered the largest offset at tt by only 0.21 mV.
+     - Planned with the sense amplifier's rework. Removing SAE's Metal2 branch in the column moved the nominal offset at tt from -0.21 to -0.71 mV and the largest sample from 20.40 to 20.05 mV, so the reach now covers it by 0.62 mV on the offset command alone. The production trim's share of columns outside the reach is not yet reported.
+     - trim_range over 20 samples at tt in CI. In the clean CI run of commit cce1e4c the reach covered the largest sample (sample 1, 20.05 mV) by 0.61 mV.
+   * - R24
+     - low
+     - The trim MIMs sit beside the devices and take 35 % of the column's area.
+     - Planned: the dividers are to be drawn over the sense amplifier and the periphery with the amplifier's redrawing.
+     - column_area, DRC and LVS of the column in CI (not yet for the planned drawing).
+   * - R25
+     - high
+     - Stronger SAE drivers and isolation at SAE itself each cost a figure that the power plan relied on.
+     - SAE's driver (2/1 um after a 1/0.5 um buffer), the 3 um tail and the isolation two skewed inverters after SAE are unchanged. SAE's load fell by 2.6 % when its Metal2 branch in the column was removed; every other cut of the SAE wiring or the tail moved the amplifier's nominal offset by 1 to 8 mV and was dropped (design notes, SAE coupling sets the offset).
+     - bitline_split at every corner, read_swing at tt and read_access at ss at both temperatures, from one CI run. In the clean CI run of commit cce1e4c: split 93.1 mV at sf, swing 254 mV at tt, read access 2.52 ns at -40 C and 2.62 ns at 105 C at ss.
+   * - R26
+     - high
+     - The trim window is narrow: the integration node may gain at most 1 % before trim_range fails and lose at most 4.9 % before trim_step fails.
+     - Planned with the sense amplifier's rework (dividers resized on the extracted node, bit 2 at its binary weight). Nothing here changed the integration nodes.
+     - trim_step and trim_range at tt and offset_after_trim at every corner in CI. In the clean CI run of commit cce1e4c trim_step was 3.84 mV and the worst offset after trim 8.97 mV (ff, sample 19).
+   * - R27
+     - high
+     - The control's 25 uW line could not be reached with the levers named, and about 200 fJ a cycle sat in no named load.
+     - The charge of each group of the control's nodes was measured (design notes, Charge by node group). Short-circuit current at the slow self-timed nodes is only about 1.7 uW; the rest is capacitance, the largest share SAE's 115 fF in the drawn column. The control was rebuilt from drawn leaf cells (plain and resettable flip-flops, clock gate, write-end and sense-timing stages, replica wordline), with drivers sized for their loads, from 41.1 to 38.4 uW in the fifth attempt's run (design notes, Power, fifth attempt). The 25 uW line stays out of reach: it needs SAE's load cut in the amplifier's mirrored drawing and a clocking scheme with fewer clocked devices (design notes, Power, fifth attempt). The sense amplifier's inputs are not yet held off in writes.
+     - The power split by block at tt after each attempt, and the charge table by node group, in the design notes.
+   * - R28
+     - low
+     - The output line of 8 uW named a lever that does nothing in the access bench.
+     - The output latch is a NOR pair driven straight from OUT and OUTB, with ISO as a third input of DATA's NOR, so a toggling read no longer switches separate set and reset inverters and Q follows OUT two stages later (cadet_output).
+     - The power split by block at tt: latches 3.49 uW and isolation 4.56 uW, 8.05 uW against the 10 uW line, in the sixth attempt's run (design notes, Power, sixth attempt).
+   * - R29
+     - high
+     - The drawn sense amplifier carries a systematic offset that moves with corner and temperature.
+     - Planned: the amplifier's two halves drawn as mirror images, wiring included. The SAE couplings that set today's offset were measured (design notes, SAE coupling sets the offset); with the Metal2 branch removed the nominal offset reads -0.71 mV at tt and +3.54 mV at ff.
+     - The offset command with nominal devices at every corner (design notes, SAE load); the row of the project's own is not yet built.
 
 
 Crossings
