@@ -111,13 +111,22 @@ def pulse(rise, fall, edge=20e-12):
     return pwl(steps([0, VDD, 0], [rise, fall], edge))
 
 
+CONTROL_SOURCES = {"wl2": (15.6e-9, 17.1e-9), "wl3": (25.7e-9, 26.3e-9), "sae": (26.0e-9, 27.5e-9),
+                   "read_end": (25.76e-9, 27.3e-9), "wlen": (25.28e-9, 26.0e-9)}
+
+
+def control_deck(flat=None):
+    """The control bench's nodes as synthetic pulses after the edges at 5, 15 and 25 ns; the node named flat
+    stays at 0 V."""
+    sources = [f"v{node} {node} 0 " + ("0" if node == flat else pulse(*edges))
+               for node, edges in CONTROL_SOURCES.items()]
+    return "\n".join(["control measures, synthetic", f".param vdd={VDD}",
+                      f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}", *sources,
+                      f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"]) + "\n"
+
+
 def test_control_measures(tmp_path):
-    deck = "\n".join([
-        "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
-        f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}",
-        f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}",
-        f"vwlen wlen 0 {pulse(25.28e-9, 26.0e-9)}", f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
-    values = run(deck + "\n")
+    values = run(control_deck())
     assert values["clk_to_wl_ns"] == pytest.approx(0.71, abs=0.01)
     assert values["clk_to_sae_ns"] == pytest.approx(1.01, abs=0.01)
     assert values["read_wl_end_ns"] == pytest.approx(1.31, abs=0.01)
@@ -126,34 +135,10 @@ def test_control_measures(tmp_path):
     assert values["wlen_to_wl_ns"] == pytest.approx(0.42, abs=0.01)
 
 
-def test_control_measures_without_wlen_fail():
-    deck = "\n".join([
-        "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
-        f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}",
-        f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}", "vwlen wlen 0 0",
-        f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
+@pytest.mark.parametrize("flat", ["wlen", "read_end", "sae"])
+def test_control_measures_without_a_node_fail(flat):
     with pytest.raises(SimulationFailed):
-        run(deck + "\n")
-
-
-def test_control_measures_without_read_end_fail():
-    deck = "\n".join([
-        "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
-        f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}",
-        f"vsae sae 0 {pulse(26.0e-9, 27.5e-9)}", "vread_end read_end 0 0", f"vwlen wlen 0 {pulse(25.28e-9, 26.0e-9)}",
-        f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
-    with pytest.raises(SimulationFailed):
-        run(deck + "\n")
-
-
-def test_control_measures_without_sae_fail():
-    deck = "\n".join([
-        "control measures, synthetic", f".param vdd={VDD}", f"vclk clk 0 {clock([5e-9, 15e-9, 25e-9], 29e-9)}",
-        f"vwl2 wl2 0 {pulse(15.6e-9, 17.1e-9)}", f"vwl3 wl3 0 {pulse(25.7e-9, 26.3e-9)}", "vsae sae 0 0",
-        f"vread_end read_end 0 {pulse(25.76e-9, 27.3e-9)}", f"vwlen wlen 0 {pulse(25.28e-9, 26.0e-9)}",
-        f".include {MEAS / 'model_control.inc'}", ".tran 10p 29n", ".end"])
-    with pytest.raises(SimulationFailed):
-        run(deck + "\n")
+        run(control_deck(flat))
 
 
 def column_deck(one_rate=0.5, zero_rate=0.4, q_one=0.5e-9, q_zero=0.6e-9, q_stuck=False):

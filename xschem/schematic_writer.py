@@ -56,11 +56,14 @@ class Sch:
             self.y += self.pitch[1]
         return x + 100, y + 40
 
-    def mos(self, kind, name, d, g, s, b, w, l='0.13u', note=None, ng=1):
-        x, y = self.slot()
+    def mos_line(self, kind, name, x, y, w, l, ng=1):
         model = 'sg13_lv_nmos' if kind == 'n' else 'sg13_lv_pmos'
         self.lines.append('C {sg13g2_pr/%s.sym} %s %s 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}'
                           % (model, fmt(x), fmt(y), name, l, w, ng, model))
+
+    def mos(self, kind, name, d, g, s, b, w, l='0.13u', note=None, ng=1):
+        x, y = self.slot()
+        self.mos_line(kind, name, x, y, w, l, ng)
         for pin, net in zip('DGSB', (d, g, s, b)):
             dx, dy = MOS_PINS[kind][pin]
             self.label(x + dx, y + dy, net)
@@ -117,9 +120,7 @@ class Sch:
 
     def place_mos(self, kind, name, x, y, w, l='0.13u', note=None):
         """Places a device with its gate at the left; returns its pins' coordinates."""
-        model = 'sg13_lv_nmos' if kind == 'n' else 'sg13_lv_pmos'
-        self.lines.append('C {sg13g2_pr/%s.sym} %s %s 0 0 {name=%s l=%s w=%s ng=1 m=1 model=%s spiceprefix=X}'
-                          % (model, fmt(x), fmt(y), name, l, w, model))
+        self.mos_line(kind, name, x, y, w, l)
         if note:
             self.text(note, x + 70, y - 10)
         return {pin: (x + dx, y + dy) for pin, (dx, dy) in MOS_PINS[kind].items()}
