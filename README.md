@@ -34,7 +34,7 @@ The figures come from `.ci/run` in a clean clone of commit cce1e4c on 26 Decembe
 | Wake-up | at most 40 ns | 32.4 ns | ss, 105 C (32.3 ns at -40 C) | extracted column | met |
 | Wake-up, stretch | at most 20 ns | 32.4 ns | ss | extracted column | missed (stretch) |
 | Power-down current | at most 3 uA | 0.69 uA | ff | extracted column | met |
-| Offset after trim, 20 samples | within 12 mV | 8.97 mV | ff, sample 19 (-5.62 mV at ss) | extracted sense amplifier | met (8.75 mV before) |
+| Offset after trim, 20 samples | within 12 mV | 8.97 mV | ff, sample 19 (-5.62 mV at ss) | extracted sense amplifier | met (8.75 mV in the run of 334a40a) |
 | Offset after trim, stretch | within 6 mV | 8.97 mV | ff, sample 19 | extracted sense amplifier | missed (stretch), met at tt |
 | Offset before trim, 20 samples | reported | -16.5 to 20.1 mV | tt | extracted sense amplifier | reported |
 | Trim reach beyond the offset | at least 0 mV | 0.61 mV | tt, sample 1 | extracted sense amplifier | met |
@@ -45,8 +45,8 @@ The figures come from `.ci/run` in a clean clone of commit cce1e4c on 26 Decembe
 | Read swing (own row) | at most 400 mV | 254 mV | tt | extracted column | met |
 | Trim step (own row) | 2.5 to 4 mV | 3.84 mV | tt | extracted sense amplifier | met |
 | Cell write margin (own row) | at least 0 ns | 0.62 ns | ff, sample 6 | schematic | met |
-| Write wordline over flip time (own row) | at least 1.5 | 2.09 | ff, sample 15 | schematic | met, above the 2.0 target (2.15 before) |
-| The same at ff, 1.08 V (own row) | at least 1.5 | 2.45 | ff, 1.08 V, sample 13 | schematic | met, above the 2.0 target (2.49 before) |
+| Write wordline over flip time (own row) | at least 1.5 | 2.09 | ff, sample 15 | schematic | met, above the 2.0 target (2.15 in the run of 334a40a) |
+| The same at ff, 1.08 V (own row) | at least 1.5 | 2.45 | ff, 1.08 V, sample 13 | schematic | met, above the 2.0 target (2.49 in the run of 334a40a) |
 | Cell read disturb (own row) | at least 0 mV | 391 mV | fs, sample 7 | schematic | met |
 | Column read delay (column configuration) | at most 400 ps | 272 ps | fs | extracted column | met |
 | Model read access against the transistors | at most 15 % | 0.96 % | ss | model, extracted column | met |
@@ -78,7 +78,7 @@ All tests, the measurement tests and then `signoff run` on every configuration:
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells, one schematic a cell; the sense amplifier, control, decoder and clamps are typed out by the gen_*.py scripts beside them |
+| xschem/ | leaf cells, one schematic a cell, with symbols for the control's own leaf cells; the sense amplifier, decoder and clamps are typed out by the gen_*.py scripts beside them |
 | spice/ | cadet_column and cadet_macro |
 | layout/ | the Magic Tcl script that draws the column, its sense amplifier as a cell of its own, and the plot script |
 | scripts/ | the tool and package check, the measurement of LU.b and the wide-metal spacing rules on a GDS, and the datasheet's table and plot scripts |
