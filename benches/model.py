@@ -32,6 +32,10 @@ COLUMN_FIGURES = ["split_one_mv", "split_zero_mv", "split_rate_mv_per_ns", "sae_
 # a second column run once SAE is within this of the control's spacing from the wordline
 SPACING_TOLERANCE_NS = 0.02
 HEADER_FIGURES = ["rail_rise_ns", "rail_fall_ns"]
+# magnitude bits of the trim by their code values, and their weights on the positive and negative signs in the
+# order in which the bench measures them
+BITS = (1, 2, 4)
+WEIGHTS = ["p1", "p2", "p4", "m1", "m2", "m4"]
 READ_FIGURES = [f"read0_b{bit}" for bit in range(0, 8, 2)] + [f"read1_b{bit}" for bit in range(8)] + \
     [f"q{bit}_end" for bit in range(8)] + ["read_wl", "read_sae"]
 
@@ -191,20 +195,70 @@ def column_read(folder, header, netlist, control):
     raise ModelError(f"SAE stays {miss * 1e3:.0f} ps from the control's spacing on the column bench")
 
 
+def bit_weights(at_zero, offsets):
+    """Offset change of each magnitude bit on each sign, from the offsets at code 0 and at the six single-bit codes,
+    positive when the bit moves the offset the way its sign is meant to (a positive code cancels a positive
+    offset)."""
+    weights = {}
+    for name in WEIGHTS:
+        sign = 1 if name[0] == "p" else -1
+        value = offsets.get(sign * int(name[1:]))
+        if value is None or not (math.isfinite(value) and math.isfinite(at_zero)):
+            raise ModelError(f"the offset at code {sign * int(name[1:]):+d} has no value")
+        weights[name] = sign * (at_zero - value)
+    return weights
+
+
+def code_offset(at_zero, weights, code):
+    """Offset at a trim code, as the model takes it: the offset at code 0 less the weights of the magnitude bits
+    set, on the code's own sign."""
+    if code not in offset.CODES:
+        raise ModelError(f"trim code {code} is outside -7 .. 7")
+    sign = 1 if code >= 0 else -1
+    prefix = "p" if code >= 0 else "m"
+    return at_zero - sign * sum(weights[f"{prefix}{bit}"] for bit in BITS if abs(code) & bit)
+
+
+def model_step(at_zero, weights):
+    """Step per code from the model's offsets at codes +3 and -3, as the trim_step row takes it on the transistors."""
+    return offset.code_step(code_offset(at_zero, weights, offset.STEP_CODE),
+                            code_offset(at_zero, weights, -offset.STEP_CODE))
+
+
+def weight_guess(weights, name):
+    """Expected weight of a bit from the weights already found: twice the bit below on the positive sign, and the
+    positive sign's weight scaled as the bit below differs between the signs."""
+    bit = int(name[1:])
+    if name[0] == "p":
+        return offset.DESIGN_STEP if bit == 1 else 2 * weights[f"p{bit // 2}"]
+    if bit == 1:
+        return weights["p1"]
+    below_plus, below_minus = weights[f"p{bit // 2}"], weights[f"m{bit // 2}"]
+    ratio = below_minus / below_plus if below_plus > 0 and below_minus > 0 else 1.0
+    return weights[f"p{bit}"] * min(2.0, max(0.5, ratio))
+
+
 def sense_amplifier(folder, header, netlist, corner):
-    """Nominal offset at code 0 and the step per code from codes +3 and -3, in mV, with the offset bench's own
-    deck and search."""
+    """Nominal offset and the weights of the magnitude bits on each sign, in mV, with the offset command's deck and
+    search on nominal devices."""
     deck = offset.write_deck(folder, header, netlist)
     session = offset.Session(deck, folder / "offset.log")
     try:
         models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
         session.condition(offset.corner_parameters(models, corner), corner["temp"], corner["vdd"])
         at_zero = session.offset(0)
-        plus = session.offset(offset.STEP_CODE, at_zero - offset.STEP_CODE * offset.DESIGN_STEP, offset.GUIDED)
-        minus = session.offset(-offset.STEP_CODE, at_zero + offset.STEP_CODE * offset.DESIGN_STEP, offset.GUIDED)
+
+        # a fine staircase around each guess lands in one transient when the guess is within 2.6 mV, and the
+        # search widens it where it is not
+        weights, offsets = {}, {0: at_zero}
+        for name in WEIGHTS:
+            sign = 1 if name[0] == "p" else -1
+            code = sign * int(name[1:])
+            offsets[code] = session.offset(code, at_zero - sign * weight_guess(weights, name), offset.FINE)
+            weights[name] = sign * (at_zero - offsets[code])
     finally:
         session.close()
-    return at_zero * 1e3, offset.code_step(plus, minus) * 1e3
+    return at_zero * 1e3, {name: value * 1e3 for name, value in bit_weights(at_zero, offsets).items()}
 
 
 def run_model(folder, parameters):
@@ -235,7 +289,7 @@ def main():
         control = run_deck(write_deck(folder, "model_control", header, netlist), CONTROL_FIGURES)
         column = column_read(folder, header, netlist, control)
         rail = run_deck(write_deck(folder, "model_header", header, netlist), HEADER_FIGURES)
-        offset_mv, step_mv = sense_amplifier(folder, header, netlist, corner)
+        offset_mv, weights = sense_amplifier(folder, header, netlist, corner)
     except BaseException:
         read_run[0].kill()
         raise
@@ -248,7 +302,8 @@ def main():
                "rail_rise_ns": rail["rail_rise_ns"], "rail_fall_ns": rail["rail_fall_ns"]}
     for each in range(COLUMNS):
         figures[f"offset_mv_{each}"] = offset_mv
-        figures[f"step_mv_{each}"] = step_mv
+        for name in WEIGHTS:
+            figures[f"weight_{name}_mv_{each}"] = weights[name]
         figures[f"access_ns_{each}"] = control["clk_to_sae_ns"] + column["sae_to_q_ns"]
         figures[f"wake_ns_{each}"] = rail["rail_rise_ns"]
     parameters = folder / "model_parameters.txt"
@@ -261,7 +316,9 @@ def main():
                "split_rate_mv_per_ns": column["split_rate_mv_per_ns"],
                "split_at_sae_mv": min(column["split_one_mv"], column["split_zero_mv"]),
                "sae_to_q_ns": column["sae_to_q_ns"], "rail_rise_ns": rail["rail_rise_ns"],
-               "rail_fall_ns": rail["rail_fall_ns"], "offset_mv": offset_mv, "trim_step_mv": step_mv,
+               "rail_fall_ns": rail["rail_fall_ns"], "offset_mv": offset_mv,
+               **{f"weight_{name}_mv": weights[name] for name in WEIGHTS},
+               "trim_step_mv": model_step(offset_mv, weights),
                "model_access_ns": model, "transistor_access_ns": measured,
                "transistor_clk_to_wl_ns": transistor["read_wl"] * 1e9,
                "transistor_clk_to_sae_ns": transistor["read_sae"] * 1e9,

@@ -30,7 +30,7 @@ module cadet_macro_model (
   real rail_rise_ns;
   real rail_fall_ns;
   real offset_mv [COLUMNS];
-  real step_mv [COLUMNS];
+  real weight_mv [COLUMNS][2][3];
   real access_ns [COLUMNS];
   real wake_ns [COLUMNS];
 
@@ -50,11 +50,15 @@ module cadet_macro_model (
   int         access_serial;
   logic       ready = 1'b0;
 
-  function automatic int trim_code(input int column);
+  // weights are positive when the trim works the right way, so a negative code adds its bits to the offset
+  function automatic real trim_shift(input int column);
     logic [3:0] code;
+    real shift;
     code = TRIM[4*column +: 4];
-    if ($isunknown(code)) return 999;
-    return code[3] ? -int'(code[2:0]) : int'(code[2:0]);
+    shift = 0.0;
+    for (int bit_index = 0; bit_index < 3; bit_index++)
+      if (code[bit_index]) shift += weight_mv[column][code[3]][bit_index];
+    return code[3] ? -shift : shift;
   endfunction
 
   function automatic real vddp_now();
@@ -85,7 +89,12 @@ module cadet_macro_model (
       known = 1'b0;
       for (int column = 0; column < COLUMNS; column++) begin
         if (name == $sformatf("offset_mv_%0d", column)) begin offset_mv[column] = value; known = 1'b1; end
-        if (name == $sformatf("step_mv_%0d", column)) begin step_mv[column] = value; known = 1'b1; end
+        for (int sign = 0; sign < 2; sign++)
+          for (int bit_index = 0; bit_index < 3; bit_index++)
+            if (name == $sformatf("weight_%s%0d_mv_%0d", sign ? "m" : "p", 1 << bit_index, column)) begin
+              weight_mv[column][sign][bit_index] = value;
+              known = 1'b1;
+            end
         if (name == $sformatf("access_ns_%0d", column)) begin access_ns[column] = value; known = 1'b1; end
         if (name == $sformatf("wake_ns_%0d", column)) begin wake_ns[column] = value; known = 1'b1; end
       end
@@ -108,24 +117,30 @@ module cadet_macro_model (
       given++;
     end
     $fclose(handle);
-    if (given != 8 + 4 * COLUMNS) $fatal(1, "cadet_macro_model: %s gives %0d figures, %0d expected", path, given, 8 + 4 * COLUMNS);
+    if (given != 8 + 9 * COLUMNS) $fatal(1, "cadet_macro_model: %s gives %0d figures, %0d expected", path, given, 8 + 9 * COLUMNS);
   endtask
 
   task automatic check_figures();
     if (!(vdd_v > 0.0 && clk_to_wl_ns > 0.0 && clk_to_sae_ns > clk_to_wl_ns && read_wl_end_ns > clk_to_wl_ns &&
           write_wl_end_ns > clk_to_wl_ns && split_rate_mv_per_ns > 0.0 && rail_rise_ns > 0.0 && rail_fall_ns > 0.0))
       $fatal(1, "cadet_macro_model: timing figures out of order or not positive");
-    for (int column = 0; column < COLUMNS; column++)
-      if (!(step_mv[column] > 0.0 && access_ns[column] > clk_to_sae_ns && wake_ns[column] > 0.0))
+    for (int column = 0; column < COLUMNS; column++) begin
+      if (!(access_ns[column] > clk_to_sae_ns && wake_ns[column] > 0.0))
         $fatal(1, "cadet_macro_model: figures of column %0d out of range", column);
+      for (int sign = 0; sign < 2; sign++)
+        for (int bit_index = 0; bit_index < 3; bit_index++)
+          if (!(weight_mv[column][sign][bit_index] > 0.0))
+            $fatal(1, "cadet_macro_model: trim weights of column %0d out of range", column);
+    end
   endtask
 
   initial begin
     string path;
 
     // without +params the model runs on the plan's budgets (architecture, Budgets, Trim and Power-mode
-    // sequence): 1.0 ns to the wordline, 0.4 ns to SAE for 75 mV, 0.8 ns from SAE to Q, a step in the middle
-    // of 2.5 to 4 mV, a write wordline of 2 ns, and a rail that is up when READY rises one cycle after HDR_N[0]
+    // sequence): 1.0 ns to the wordline, 0.4 ns to SAE for 75 mV, 0.8 ns from SAE to Q, binary trim weights
+    // of a 3.25 mV step (the middle of 2.5 to 4 mV), a write wordline of 2 ns, and a rail that is up when READY
+    // rises one cycle after HDR_N[0]
     vdd_v = 1.2;
     clk_to_wl_ns = 1.0;
     clk_to_sae_ns = 1.4;
@@ -136,7 +151,8 @@ module cadet_macro_model (
     rail_fall_ns = 200.0;
     for (int column = 0; column < COLUMNS; column++) begin
       offset_mv[column] = 0.0;
-      step_mv[column] = 3.25;
+      for (int sign = 0; sign < 2; sign++)
+        for (int bit_index = 0; bit_index < 3; bit_index++) weight_mv[column][sign][bit_index] = 3.25 * (1 << bit_index);
       access_ns[column] = 2.2;
       wake_ns[column] = 10.0;
     end
@@ -289,19 +305,19 @@ module cadet_macro_model (
     end
 
     always @(read_start) begin
-      int serial, word, code;
-      logic live, stored, decision;
+      int serial, word;
+      logic live, stored, decision, trim_known;
       real split, offset;
       serial = access_serial;
       word = access_word;
       live = access_live[column];
       #(clk_to_sae_ns);
       stored = memory[word][column];
-      code = trim_code(column);
+      trim_known = !$isunknown(TRIM[4*column +: 4]);
       split = split_rate_mv_per_ns * (clk_to_sae_ns - clk_to_wl_ns);
       SPLIT_MV = split;
-      offset = offset_mv[column] - code * step_mv[column];
-      if (!live || $isunknown(stored) || code == 999) decision = 1'bx;
+      offset = trim_known ? offset_mv[column] - trim_shift(column) : 0.0;
+      if (!live || $isunknown(stored) || !trim_known) decision = 1'bx;
       else decision = ((stored ? split : -split) > offset) ? 1'b1 : 1'b0;
       #(access_ns[column] - clk_to_sae_ns);
       if (cut_serial == serial || !column_up[column]) decision = 1'bx;

@@ -40,6 +40,8 @@ module cadet_model_read_tb;
     #10.1 hold = 1'b0;
   end
 
+  initial if (!$value$plusargs("trim=%h", trim)) trim = '0;
+
   initial begin
     launch(1'b1, 1'b1, 3'd2, 8'h55);
     launch(1'b1, 1'b1, 3'd5, 8'haa);

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
 import offset  # noqa: E402
 
 LIMIT_MV = 12.0
@@ -36,7 +37,7 @@ def offset_samples(path, row="offset_before_trim", corner="tt"):
 
 
 def model_figures(path):
-    """Nominal offset and step per code of column 0 from a parameter file that benches/model.py wrote."""
+    """Nominal offset and trim weights of column 0 from a parameter file that benches/model.py wrote."""
     figures = {}
     for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#"):
@@ -46,32 +47,44 @@ def model_figures(path):
             raise TrimError(f"garbled line in {path}: {line}")
         figures[fields[0]] = float(fields[1])
     try:
-        return figures["offset_mv_0"], figures["step_mv_0"]
+        weights = {name: figures[f"weight_{name}_mv_0"] for name in model.WEIGHTS}
+        nominal = figures["offset_mv_0"]
     except KeyError as missing:
         raise TrimError(f"{path} gives no {missing}") from None
+    if not all(value > 0 for value in weights.values()):
+        raise TrimError(f"{path} gives a trim weight that is not positive")
+    return nominal, weights
 
 
-def choose_code(offset_mv, step_mv):
-    """Code of least residual at tt, with the offset command's tie rule."""
-    return offset.nearest_code({code: offset_mv - code * step_mv for code in offset.CODES})
+def choose_code(offset_mv, weights):
+    """Code of least residual at tt over all 15 codes, with the offset command's tie rule."""
+    return offset.nearest_code({code: model.code_offset(offset_mv, weights, code) for code in offset.CODES})
+
+
+def uncovered(offsets, weights):
+    """Offsets that the full code does not reach in their own direction."""
+    return [value for value in offsets
+            if offset.trim_margin(value, {code: model.code_offset(value, weights, code) for code in (7, -7)}) < 0]
 
 
 def trim(samples, corners, count, seed):
     """Offsets drawn from a normal spread with the samples' mean and standard deviation, codes chosen at tt, and the
-    residual at each corner, where the nominal offset moves by the model's figure and the step is the corner's."""
+    residual at each corner, where the nominal offset moves by the model's figure and the weights are the
+    corner's."""
     if "tt" not in corners:
         raise TrimError("the code is chosen at tt, so tt figures are needed")
     mean, spread = statistics.mean(samples), statistics.stdev(samples)
     draw = random.Random(seed)
-    nominal_tt, step_tt = corners["tt"]
-    codes, residuals = [], {name: [] for name in corners}
+    nominal_tt, weights_tt = corners["tt"]
+    before, codes, residuals = [], [], {name: [] for name in corners}
     for _ in range(count):
         mismatch = draw.gauss(mean, spread) - nominal_tt
-        code = choose_code(nominal_tt + mismatch, step_tt)
+        before.append(nominal_tt + mismatch)
+        code = choose_code(nominal_tt + mismatch, weights_tt)
         codes.append(code)
-        for name, (nominal, step) in corners.items():
-            residuals[name].append(nominal + mismatch - code * step)
-    return mean, spread, codes, residuals
+        for name, (nominal, weights) in corners.items():
+            residuals[name].append(model.code_offset(nominal + mismatch, weights, code))
+    return mean, spread, codes, residuals, uncovered(before, weights_tt)
 
 
 def main():
@@ -90,16 +103,22 @@ def main():
             raise TrimError(f"--params takes CORNER=FILE, not {item}")
         corners[name] = model_figures(path)
     samples = offset_samples(arguments.values)
-    mean, spread, codes, residuals = trim(samples, corners, arguments.columns, arguments.seed)
+    mean, spread, codes, residuals, outside = trim(samples, corners, arguments.columns, arguments.seed)
 
     print(f"samples = {len(samples)}")
     print(f"offset_mean_mv = {mean:.4f}")
     print(f"offset_sigma_mv = {spread:.4f}")
     print(f"columns = {arguments.columns}")
-    for name, (nominal, step) in corners.items():
+    print(f"tt_uncovered_columns = {len(outside)}")
+    print(f"tt_uncovered_pct = {100 * len(outside) / arguments.columns:.3f}")
+    for name, (nominal, weights) in corners.items():
         inside = sum(abs(value) <= LIMIT_MV for value in residuals[name])
-        print(f"{name}_step_mv = {step:.4f}")
         print(f"{name}_nominal_offset_mv = {nominal:.4f}")
+        for weight in model.WEIGHTS:
+            print(f"{name}_weight_{weight}_mv = {weights[weight]:.4f}")
+        print(f"{name}_step_mv = {model.model_step(nominal, weights):.4f}")
+        print(f"{name}_reach_plus_mv = {nominal - model.code_offset(nominal, weights, 7):.4f}")
+        print(f"{name}_reach_minus_mv = {model.code_offset(nominal, weights, -7) - nominal:.4f}")
         print(f"{name}_yield_pct = {100 * inside / arguments.columns:.3f}")
         print(f"{name}_worst_mv = {max(residuals[name], key=abs):.4f}")
         print(f"{name}_residual_sigma_mv = {statistics.stdev(residuals[name]):.4f}")
@@ -113,6 +132,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, OSError, ValueError) as error:
+    except (TrimError, model.ModelError, offset.OffsetError, OSError, ValueError) as error:
         print(f"production_trim: {error}", file=sys.stderr)
         sys.exit(1)

@@ -69,13 +69,67 @@ def test_garbled_or_empty_q_fails():
         model.parse_q_changes("split_mv 140\n")
 
 
+# trim weights
+
+# offsets at code 0 and at the single-bit codes of an amplifier whose bit 2 is worth less than twice bit 1 and
+# whose negative sign moves less than its positive one
+OFFSETS = {0: -1.37, 1: -5.04, 2: -8.24, 4: -8.48, -1: 1.83, -2: 4.60, -4: 4.82}
+UNEVEN = {"p1": 3.0, "p2": 5.0, "p4": 5.0, "m1": 2.0, "m2": 4.0, "m4": 7.0}
+
+
+def test_bit_weights_of_each_sign():
+    weights = model.bit_weights(OFFSETS[0], OFFSETS)
+    expected = {"p1": 3.67, "p2": 6.87, "p4": 7.11, "m1": 3.20, "m2": 5.97, "m4": 6.19}
+    assert weights == {name: pytest.approx(value) for name, value in expected.items()}
+
+
+def test_trim_of_the_wrong_sign_gives_negative_weights():
+    swapped = {code: OFFSETS[0] - (value - OFFSETS[0]) for code, value in OFFSETS.items()}
+    assert all(value < 0 for value in model.bit_weights(OFFSETS[0], swapped).values())
+
+
+@pytest.mark.parametrize("change", [{-2: None}, {4: float("inf")}, {-1: float("nan")}])
+def test_bit_weights_without_an_offset_fail(change):
+    offsets = {code: value for code, value in {**OFFSETS, **change}.items() if value is not None}
+    with pytest.raises(model.ModelError):
+        model.bit_weights(OFFSETS[0], offsets)
+
+
+def test_code_offset_sums_the_bits_of_its_sign():
+    # a linear step from codes +3 and -3 (2.33 mV) would give -4 and 3 mV at +6 and -6
+    assert model.code_offset(10.0, UNEVEN, 6) == pytest.approx(0.0)
+    assert model.code_offset(10.0, UNEVEN, 5) == pytest.approx(2.0)
+    assert model.code_offset(-11.0, UNEVEN, -6) == pytest.approx(0.0)
+    assert model.code_offset(-11.0, UNEVEN, -3) == pytest.approx(-5.0)
+    assert model.code_offset(4.0, UNEVEN, 0) == pytest.approx(4.0)
+    with pytest.raises(model.ModelError):
+        model.code_offset(4.0, UNEVEN, 8)
+
+
+def test_model_step_from_codes_plus_and_minus_three():
+    assert model.model_step(10.0, UNEVEN) == pytest.approx((3.0 + 5.0 + 2.0 + 4.0) / 6)
+    assert model.model_step(-1.37, model.bit_weights(OFFSETS[0], OFFSETS)) == pytest.approx(
+        (3.67 + 6.87 + 3.20 + 5.97) / 6)
+
+
+def test_staircase_guesses_from_the_weights_found():
+    found = model.bit_weights(OFFSETS[0], OFFSETS)
+    assert model.weight_guess({}, "p1") == pytest.approx(2.95e-3)
+    assert model.weight_guess(found, "p2") == pytest.approx(7.34)
+    assert model.weight_guess(found, "p4") == pytest.approx(13.74)
+    assert model.weight_guess(found, "m1") == pytest.approx(3.67)
+    assert model.weight_guess(found, "m2") == pytest.approx(6.87 * 3.20 / 3.67)
+    assert model.weight_guess(found, "m4") == pytest.approx(7.11 * 5.97 / 6.87)
+
+
 # the SystemVerilog model on its read bench
 
-def run_model(tmp_path, params):
+def run_model(tmp_path, params, *plusargs):
     program = tmp_path / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "cadet_macro_model.sv"),
                     str(ROOT / "model" / "cadet_model_read_tb.sv")], check=True)
-    return subprocess.run(["vvp", "-n", str(program), f"+params={CASES / params}"], capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(program), f"+params={CASES / params}", *plusargs], capture_output=True,
+                          text=True)
 
 
 def test_model_reads_with_its_parameters(tmp_path):
@@ -91,7 +145,22 @@ def test_offset_past_the_split_reads_the_wrong_bit(tmp_path):
         model.model_access(model.parse_q_changes(done.stdout))
 
 
-@pytest.mark.parametrize("params", ["model_params_missing.txt", "model_params_garbled.txt", "model_params_absent.txt"])
+def test_trim_sums_the_weights_of_each_sign(tmp_path):
+    done = run_model(tmp_path, "model_params_weights.txt", "+trim=00600e00")
+    assert done.returncode == 0
+    assert model.model_access(model.parse_q_changes(done.stdout)) == pytest.approx(2.1)
+
+
+@pytest.mark.parametrize("trim", [None, "00e00600", "00400c00"])
+def test_untrimmed_swapped_or_short_codes_read_wrong(tmp_path, trim):
+    done = run_model(tmp_path, "model_params_weights.txt", *([f"+trim={trim}"] if trim else []))
+    with pytest.raises(model.ModelError, match="read at 45.0 ns"):
+        model.model_access(model.parse_q_changes(done.stdout))
+
+
+@pytest.mark.parametrize("params", ["model_params_missing.txt", "model_params_garbled.txt", "model_params_absent.txt",
+                                    "model_params_weight_missing.txt", "model_params_weight_garbled.txt",
+                                    "model_params_weight_negative.txt"])
 def test_missing_or_garbled_parameters_stop_the_model(tmp_path, params):
     done = run_model(tmp_path, params)
     assert "cadet_macro_model:" in done.stdout + done.stderr
@@ -244,27 +313,56 @@ def test_trim_with_too_few_samples_fails():
         production_trim.offset_samples(CASES / "model_values_short.csv")
 
 
+def binary(step):
+    return {f"{sign}{bit}": step * bit for sign in "pm" for bit in (1, 2, 4)}
+
+
 def test_trim_code_cancels_the_offset_in_sign():
-    assert production_trim.choose_code(10.5, 3.5) == 3
-    assert production_trim.choose_code(-10.5, 3.5) == -3
-    assert production_trim.choose_code(40.0, 3.5) == 7
+    assert production_trim.choose_code(10.5, binary(3.5)) == 3
+    assert production_trim.choose_code(-10.5, binary(3.5)) == -3
+    assert production_trim.choose_code(40.0, binary(3.5)) == 7
+    assert production_trim.choose_code(-40.0, binary(3.5)) == -7
+
+
+def test_trim_code_is_the_least_residual_on_uneven_weights():
+    # a linear step from codes +3 and -3 (2.33 mV) would choose +4 and -5
+    assert production_trim.choose_code(10.0, UNEVEN) == 6
+    assert production_trim.choose_code(-11.0, UNEVEN) == -6
+    # +2 and +4 both leave 0 mV, and the tie goes to the smaller code
+    assert production_trim.choose_code(5.0, UNEVEN) == 2
+
+
+def test_uncovered_columns_on_each_side():
+    weights = {"p1": 3.0, "p2": 5.0, "p4": 8.0, "m1": 2.5, "m2": 4.0, "m4": 7.0}
+    assert production_trim.uncovered([15.9, 16.1, -13.4, -13.6], weights) == [16.1, -13.6]
+    assert production_trim.uncovered([-13.6, -13.4, 16.1, 15.9], weights) == [-13.6, 16.1]
+    assert production_trim.uncovered([15.9, -13.4, 0.0], weights) == []
 
 
 def test_trim_reads_the_model_figures(tmp_path):
-    assert production_trim.model_figures(CASES / "model_params_good.txt") == (0.0, 3.5)
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("offset_mv_0 1.0\nstep_mv_0 3.5 mV\n")
-    with pytest.raises(production_trim.TrimError):
-        production_trim.model_figures(garbled)
-    missing = tmp_path / "missing.txt"
-    missing.write_text("offset_mv_0 1.0\n")
-    with pytest.raises(production_trim.TrimError):
-        production_trim.model_figures(missing)
+    assert production_trim.model_figures(CASES / "model_params_good.txt") == (0.0, binary(3.5))
+    good = "offset_mv_0 1.0\n" + "".join(f"weight_{name}_mv_0 3.5\n" for name in model.WEIGHTS)
+    for text in (good.replace("weight_p2_mv_0 3.5", "weight_p2_mv_0 3.5 mV"),
+                 good.replace("weight_m4_mv_0 3.5\n", ""), good.replace("offset_mv_0 1.0\n", ""),
+                 good.replace("weight_m1_mv_0 3.5", "weight_m1_mv_0 -3.5")):
+        path = tmp_path / "figures.txt"
+        path.write_text(text)
+        with pytest.raises(production_trim.TrimError):
+            production_trim.model_figures(path)
 
 
-def test_trim_holds_the_tt_code_at_a_corner_with_another_step():
-    mean, spread, codes, residuals = production_trim.trim([10.5, 10.5, 10.5 + 1e-9], {"tt": (0.0, 3.5), "ff": (2.0, 4.5)},
-                                                          count=4, seed=1)
+def test_trim_holds_the_tt_code_at_a_corner_with_other_weights():
+    ff = {"p1": 4.0, "p2": 9.0, "p4": 16.0, "m1": 4.5, "m2": 8.5, "m4": 17.0}
+    mean, spread, codes, residuals, outside = production_trim.trim(
+        [10.5, 10.5, 10.5 + 1e-9], {"tt": (0.0, binary(3.5)), "ff": (2.0, ff)}, count=4, seed=1)
     assert codes == [3, 3, 3, 3]
+    assert outside == []
     assert residuals["tt"][0] == pytest.approx(0.0, abs=1e-6)
-    assert residuals["ff"][0] == pytest.approx(10.5 + 2.0 - 3 * 4.5, abs=1e-6)
+    assert residuals["ff"][0] == pytest.approx(10.5 + 2.0 - 4.0 - 9.0, abs=1e-6)
+
+
+def test_trim_counts_the_columns_beyond_the_reach_at_tt():
+    mean, spread, codes, residuals, outside = production_trim.trim(
+        [30.0, 30.0, 30.0 + 1e-9], {"tt": (0.0, binary(3.5))}, count=3, seed=1)
+    assert codes == [7, 7, 7]
+    assert len(outside) == 3
