@@ -263,7 +263,19 @@ Measured figures
 Model
 -----
 
-model/cadet_macro_model.sv is a timed real-number model of cadet_macro with the same pins, and the periphery rail (VDDP) and the split at SAE as real outputs. At every corner the model bench of the signoff run takes its figures from block simulations through the kit's models: the path from CLK to the wordline and to SAE (control and decoder, SAE loaded by the eight sense amplifiers), the bitline split rate and the SAE-to-Q delay (a column with its decoder, output latch and Q load), the header's rail rise and fall, and the sense amplifier's offset and trim step (the offset command's deck on nominal devices, so every column takes the nominal offset of its corner). A read returns the stored bit when the split at SAE, less the column's offset after trim, has the right sign, and Q changes one column access time after the edge. An access while the rail is down or clamped, a clamp that rises during a wordline, and a header that turns off or on with the clamps low make the data unknown, so a slip of the sequencer shows in the data.
+model/cadet_macro_model.sv is a timed real-number model of cadet_macro with the same pins, and the periphery rail (VDDP) and the split at SAE as real outputs. At every corner the model bench of the signoff run takes its figures from block simulations through the kit's models: the path from CLK to the wordline and to SAE (control and decoder, SAE loaded by the eight sense amplifiers), the bitline split rate and the SAE-to-Q delay (a column with its decoder, output latch and Q load), the header's rail rise and fall, and the sense amplifier's offset at code 0 with the weight of each magnitude bit on each sign, from the offsets at codes +1, +2, +4, -1, -2 and -4 (the offset command's deck and search on nominal devices, so every column takes the nominal offset and weights of its corner). A read returns the stored bit when the split at SAE, less the column's offset after trim, has the right sign, and Q changes one column access time after the edge. An access while the rail is down or clamped, a clamp that rises during a wordline, and a header that turns off or on with the clamps low make the data unknown, so a slip of the sequencer shows in the data.
+
+The trim is described in the parameter file by these figures for each column c. Every weight is positive when the trim works in the right direction.
+
+====================================================== ==========================================================================
+Figure                                                 Meaning
+====================================================== ==========================================================================
+offset_mv_c                                            offset at code 0 (mV)
+weight_p1_mv_c, weight_p2_mv_c, weight_p4_mv_c         fall of the offset when bit 0, 1 or 2 is set with TRIMc[3] low (mV)
+weight_m1_mv_c, weight_m2_mv_c, weight_m4_mv_c         rise of the offset when bit 0, 1 or 2 is set with TRIMc[3] high (mV)
+====================================================== ==========================================================================
+
+The offset after trim is offset_mv_c less the weights of the magnitude bits that are set with TRIMc[3] low, or plus the weights of those set with TRIMc[3] high, so the model keeps the amplifier's own bit weights and the difference between its two signs. The model stops on a figure that is missing, garbled or out of range, such as a weight that is not positive. Without a parameter file it takes binary weights of a 3.25 mV step. The trim step that the model bench prints is the step from the model's own offsets at codes +3 and -3, a sixth of the sum of the weights of bits 0 and 1 on both signs. It differs from the trim_step row, which measures codes +3 and -3 on the transistors, by as much as the bits fail to add.
 
 Two of the model's figures are known to stand apart from the whole macro. The header deck carries the header and its own decap on VDDP but not the periphery's capacitance, so the model's rail rise is short by that load. The column deck's split at SAE reads 51 mV at tt and 27 mV at ss, against 119 mV and 108 mV in the access bench. Before the read wordline ended at SAE it read 167 mV at tt against 121 mV. Neither difference has been explained, and the model's read decision still has a margin over the offset after trim at every corner.
 
@@ -313,7 +325,7 @@ Two longer runs use the model on the parameter files of that signoff run (make m
 
 The random run drives the model and rtl/cadet_sequencer.sv with 10,000 accesses at random addresses and data (4,934 writes, 5,066 reads and 98 power-down cycles, seed 1) and checks every read against a reference memory. It read no word wrong at any of the five corners.
 
-The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (0.59 mV and 10.11 mV), chooses each column's code at tt on the model's tt step, and holds it at every corner, where the nominal offset and the step are the model's figures for that corner. The trim is linear in the code, with one step a corner, so it leaves out the alternating steps of bit 0 and the spread of the step between samples.
+The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (0.59 mV and 10.11 mV). Each column's code is the one of least residual over all 15 codes on the model's tt weights, with the offset command's tie rule, and it is held at every corner, where the nominal offset and the weights are the model's figures for that corner. The mismatch moves only the offset at code 0, so the trim leaves out the spread of the weights between samples. A column is not covered when its offset before trim at tt lies beyond the full code's offset in its own direction (the sign convention of the trim reach row), and the run reports the count and share of such columns.
 
 .. list-table:: Production trim of 1,024 model columns
    :header-rows: 1
@@ -343,7 +355,7 @@ The production trim draws 1,024 columns from a normal spread with the mean and s
      - 5.54
      - 1.20
 
-The chosen codes have a mean of 0.13 and a standard deviation of 2.64 codes, and 13 of the 1,024 columns take a full code (±7). One column misses the ±12 mV row at ff, where the step is 4.78 mV against 3.83 mV at tt, so a column trimmed near full code at tt overshoots when hot and fast. The 20-sample offset row cannot show a yield of this order. It is an estimate from the linear model, not a transistor result.
+The chosen codes have a mean of 0.13 and a standard deviation of 2.64 codes, and 13 of the 1,024 columns take a full code (±7). One column misses the ±12 mV row at ff, where the trim moves the offset about a quarter further than at tt (a step of 4.78 mV against 3.83 mV), so a column trimmed near full code at tt overshoots when hot and fast. The 20-sample offset row cannot show a yield of this order. It is an estimate from the model, not a transistor result.
 
 Regenerating the datasheet
 --------------------------

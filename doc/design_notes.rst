@@ -464,6 +464,12 @@ Wordline and SAE spacing in the column deck
 Read end in the model's column deck
    The column deck's READ_END source follows its SAE source by the control's lead, and the first run placed SAE as far after the WLEN source as the control places it after the wordline. READ_END then rose about 0.3 ns before the decoder raised the wordline, no wordline reached VDD/2 and the model bench stopped at tt. The control deck now measures WLEN to the wordline, and the first run adds it to the SAE source's shift. The model's read access then agrees with the transistor read within 1.7 % at tt.
 
+Linear trim in the model
+   The model took one step a column from the offsets at codes +3 and -3, so its full code reached seven steps, 26.8 mV at tt. The drawn amplifier's bit 2 is worth little more than its bit 1, and on nominal devices at tt the single-bit codes +1, +2 and +4 moved the offset by 4.03, 8.05 and 8.70 mV and codes -1, -2 and -4 by 3.60, 7.58 and 8.14 mV, so the full code reaches 20.8 and 19.3 mV. The model therefore counted columns as trimmed that the amplifier cannot reach, and code +4 even moves the offset less than code +3. The model bench now measures the offset at code 0 and at the six single-bit codes, and the model sums the weights of the bits set on the code's sign (model bench at tt, drawn sense amplifier, signoff sim on commit de96eb1).
+
+Staircase guess for bit 2
+   Each single-bit code is measured on one fine staircase around a guess from the weights already found, with bit 2 guessed at twice bit 1, the weight that its divider is sized for. On the drawn amplifier that guess misses by about 7 mV, and the search takes two more transients, ten a corner against eight when every guess lands. The model bench took 81.1 s of CPU at tt and 87.5 s at ff, against 77.3 and 79.1 s with the step from codes +3 and -3 (signoff sim of the model bench on commits de96eb1 and e06b678, drawn sense amplifier). The guess stays binary, so that it lands in one transient once the bits are at their binary weights.
+
 Print step in the block decks
    A 5 ps print step in ``.tran`` also caps the time step, and the control deck took 31 s. With 0.1 ns it takes 8.5 s.
 
