@@ -62,6 +62,9 @@ Parameter                                      Value
 clock period                                   10 ns (100 MHz)
 input change after the rising edge             0.2 ns in every testbench
 read access, CLK at 50 % to the last Q at 50 % at most 3.0 ns at ss, 1.08 V, both temperatures
+Q load                                         10 fF of wire and one kit flip-flop D pin (1.4 fF)
+                                               on each Q in every testbench; read access is given
+                                               at that load, and a heavier load lengthens it
 Q held                                         until the next read, or until ISO rises
 first access after wake                        edge n+2, where PD is sampled low at edge n
 ============================================== ================================================
