@@ -428,13 +428,13 @@ proc sense_core {} {
     rect m1 -$half -20.06 $half -19.76
     stack 1 3 $vss_x -19.91
     rect m2 -1.41 -20.39 -1.11 -14.38
-    rect m2 1.11 -21.42 1.41 -14.38
+    rect m2 1.11 -22.1 1.41 -14.38
 
-    # latch pull-downs, common centroid in 0.5 um fingers: INT, LAT | LATB, INTB, LATB | LAT, INT
-    strip ndiff -1.87 -21.12 0.5 0.3 2
-    strip ndiff -0.68 -21.12 0.5 0.3 3
-    strip ndiff 1.19 -21.12 0.5 0.3 2
-    dummies {-1.87 1.87} -21.12 0.5 0.3
+    # latch pull-downs, common centroid in 1 um fingers: INT, LAT | LATB, INTB, LATB | LAT, INT
+    strip ndiff -1.87 -21.69 1.0 0.3 2
+    strip ndiff -0.68 -21.69 1.0 0.3 3
+    strip ndiff 1.19 -21.69 1.0 0.3 2
+    dummies {-1.87 1.87} -21.69 1.0 0.3
     rect poly -0.49 -20.54 0.49 -20.24
     foreach x {-0.49 0.19} {
         rect poly $x -20.62 [expr {$x + 0.3}] -20.24
@@ -446,21 +446,21 @@ proc sense_core {} {
     }
     via 1 -1.26 -20.39
     foreach x {-1.53 1.53} {
-        rect poly [expr {$x - 0.15}] -21.57 [expr {$x + 0.15}] -21.12
-        contact pc $x -21.42
+        rect poly [expr {$x - 0.15}] -22.25 [expr {$x + 0.15}] -21.69
+        contact pc $x -22.1
     }
-    rect m1 -1.68 -21.57 1.68 -21.27
+    rect m1 -1.68 -22.25 1.68 -21.95
     foreach x {-0.68 0.68} {
-        rect m1 [expr {$x - 0.15}] -21.42 [expr {$x + 0.15}] -20.87
+        rect m1 [expr {$x - 0.15}] -22.1 [expr {$x + 0.15}] -20.87
     }
-    via 1 1.26 -21.42
+    via 1 1.26 -22.1
     stack 1 4 -1.87 -20.87
     stack 1 4 1.87 -20.87
     rect m4 $int_x -21.02 1.87 -20.72
     via 1 0 -20.87
-    rect m2 -0.15 -21.9 0.15 -20.87
-    stack 2 4 0 -21.9
-    rect m4 0 -22.05 [expr {-$int_x}] -21.75
+    rect m2 -0.15 -22.4 0.15 -20.87
+    stack 2 4 0 -22.4
+    rect m4 0 -22.55 [expr {-$int_x}] -22.25
 }
 
 # one row of trim decoding: inverter in the middle, NOR for the INT bank on the left and for the INTB bank
@@ -528,34 +528,40 @@ proc logic_row {top {nors 1}} {
 }
 
 # trim unit: Cb (MID over VSS) at the bottom, Ca (INT over MID) above it, the switch that grounds MID
-# below; side 1 draws the INT bank with x as written, side -1 mirrors it for the INTB bank
-proc trim_unit {side y0 track cb cx left right} {
+# below; side 1 draws the INT bank with x as written, side -1 mirrors it for the INTB bank; ca is Ca's side
+proc trim_unit {side y0 track cb ca cx left right} {
     set ::mirror $side
     set plate [expr {$y0 + 1.7 + $cb}]
     set cy [expr {$y0 + 1.1 + $cb / 2.0}]
     set pb [expr {$plate + 0.3}]
+    set length [expr {max($ca, 1.15)}]
+    set grow [expr {$length - 1.15}]
+    set a0 [expr {-1.66 - $ca / 2.0}]
+    set a1 [expr {-1.66 + $ca / 2.0}]
 
-    # Cb on a VSS plate, whose via4 is kept 0.81 um from the MIM
+    # Cb on a VSS plate, whose via4 is kept 0.81 um from the MIM and 0.21 um from the INT line
     rect m5 [X $left] $y0 [X $right] $plate
     rect mimcap [X [expr {$cx - $cb / 2.0}]] [expr {$cy - $cb / 2.0}] [X [expr {$cx + $cb / 2.0}]] [expr {$cy + $cb / 2.0}]
     square mimcc [X $cx] $cy 0.57
-    stack 3 5 [X -3.4] [expr {$y0 + 0.15}]
+    stack 3 5 [X -2.88] [expr {$y0 + 0.15}]
+    rect m3 [X -3.4] [expr {$y0 - 0.04}] [X -2.88] [expr {$y0 + 0.34}]
 
     # Cb's top plate reaches the MID plate through TopVia1, 1.64 um below Ca's top plate
     rect m6 [X [expr {min($cx - 0.82, -2.49)}]] [expr {$cy - 0.82}] [X [expr {max($cx + 0.82, -1.23)}]] [expr {$pb + 1.04}]
-    rect m5 [X -3.03] $pb [X -0.69] [expr {$pb + 4.68}]
+    rect m5 [X [expr {$a0 - 0.6}]] $pb [X [expr {$a1 + 0.6}]] [expr {$pb + 3.53 + $length}]
     rect via5 [X -2.17] [expr {$pb + 0.1}] [X -1.55] [expr {$pb + 0.72}]
 
-    # Ca, 1.15 um long because 1.14 um square is below MIM.f's 1.30 um2
-    rect mimcap [X -2.43] [expr {$pb + 2.93}] [X -1.29] [expr {$pb + 4.08}]
-    rect mimcc [X -2.43] [expr {$pb + 2.93}] [X -1.29] [expr {$pb + 4.08}]
+    # Ca at least 1.15 um long, because 1.14 um square is below MIM.f's 1.30 um2
+    rect mimcap [X $a0] [expr {$pb + 2.93}] [X $a1] [expr {$pb + 2.93 + $length}]
+    rect mimcc [X $a0] [expr {$pb + 2.93}] [X $a1] [expr {$pb + 2.93 + $length}]
 
-    # INT top plate to its own island, then metal4 to the INT line
-    rect m5 [X -2.27] [expr {$pb + 5.15}] [X -1.45] [expr {$pb + 5.97}]
-    rect via5 [X -2.17] [expr {$pb + 5.25}] [X -1.55] [expr {$pb + 5.87}]
-    rect m6 [X -2.68] [expr {$pb + 2.68}] [X -1.04] [expr {$pb + 6.19}]
-    square via4 [X -2.0] [expr {$pb + 5.56}] 0.1
-    rect m4 [X -2.85] [expr {$pb + 5.41}] [X -1.85] [expr {$pb + 5.71}]
+    # INT top plate to its own island, then metal4 to the INT line at the bank's outer edge, clear of MID
+    set lift [expr {$pb + $grow}]
+    rect m5 [X -2.07] [expr {$lift + 5.15}] [X -1.25] [expr {$lift + 5.97}]
+    rect via5 [X -1.97] [expr {$lift + 5.25}] [X -1.35] [expr {$lift + 5.87}]
+    rect m6 [X -2.48] [expr {$pb + 2.68}] [X -0.84] [expr {$lift + 6.19}]
+    square via4 [X -1.8] [expr {$lift + 5.56}] 0.1
+    rect m4 [X -3.59] [expr {$lift + 5.41}] [X -1.65] [expr {$lift + 5.71}]
 
     # switch: VSS, gate, MID
     strip ndiff [expr {min([X -2.26], [X -1.75])}] [expr {$y0 + 0.5}] 0.3 0.13 2
@@ -572,13 +578,13 @@ proc trim_unit {side y0 track cb cx left right} {
     rect m1 [X -3.55] [expr {$y0 + 0.5}] [X -2.26] [expr {$y0 + 0.8}]
     stack 1 3 [X -3.4] [expr {$y0 + 0.65}]
     set ::mirror 1
-    return [expr {$pb + 5.56}]
+    return [expr {$lift + 5.56}]
 }
 
-# sign inverter, three decoding rows and the banks below the latch; the bit 0 units are too wide to
-# share a row, so the banks take four rows: INT bit 0, INTB bit 0, bit 1 pair, bit 2 pair
+# sign inverter, three decoding rows and the banks below the latch: four rows of INT and INTB units,
+# one for bit 0, one for bit 1 and two for bit 2
 proc sense_trim {} {
-    set rows {-22.0 -26.05 -30.1 -34.15}
+    set rows {-22.7 -26.75 -30.8 -34.85}
     set sign_n -1.7
     set trim3 1.74
     set tracks {{-0.5 0.62} {-1.1 1.18} {-2.33 2.33}}
@@ -617,15 +623,17 @@ proc sense_trim {} {
     rect m2 [expr {$sign_n - 0.15}] $last [expr {$sign_n + 0.15}] [expr {[lindex $rows 0] - 2.78}]
     rect m2 [expr {$trim3 - 0.15}] $last [expr {$trim3 + 0.15}] [expr {[lindex $rows 0] - 2.3}]
 
-    # banks, each row starting below the one above it by TopMetal1's 1.64 um
-    set top -38.0
+    # banks, a row of INT and INTB units for each weight, each row starting below the one above it by
+    # TopMetal1's 1.64 um; weight 2 is two rows of the weight 1 unit, so its switches share EN2 and ENB2
+    set top -38.7
     set ends {}
-    foreach weight {0 0 1 2} sides {1 -1 {1 -1} {1 -1}} cb {3.42 3.42 2.28 1.4} cx {-1.39 -1.39 -1.86 -1.86} \
-        left {-3.7 -3.7 -3.7 -3.7} right {0.92 0.92 0 0} {
-        set y0 [expr {$top - 8.19 - $cb}]
-        foreach side $sides {
-            set island [trim_unit $side $y0 [lindex $tracks $weight [expr {$side < 0}]] $cb $cx $left $right]
+    set islands {}
+    foreach weight {0 1 2 2} cb {2.4 1.7 1.7 1.7} ca {1.14 1.28 1.28 1.28} {
+        set y0 [expr {$top - 7.04 - max($ca, 1.15) - $cb}]
+        foreach side {1 -1} {
+            set island [trim_unit $side $y0 [lindex $tracks $weight [expr {$side < 0}]] $cb $ca -1.86 -3.7 0]
         }
+        lappend islands $island
         dict set ends $weight [expr {$y0 + 0.1}]
         set top [expr {min($y0 + 0.28 + $cb / 2.0 - 1.64, $y0 - 0.02)}]
     }
@@ -636,16 +644,21 @@ proc sense_trim {} {
         }
     }
 
-    # INT and INTB lines, supply straps through the decoding rows and banks
+    # INT and INTB lines down to the first row, then at the outer edge of the banks, past every unit to the
+    # bottom of the last, so each MID plate sees the same length of line beside it
     set bottom [dict get $ends 2]
     foreach side {-1 1} {
         set x [expr {$side * 2.7}]
-        rect m4 [expr {$x - 0.15}] [expr {$island - 0.15}] [expr {$x + 0.15}] -4.91
+        set edge [expr {$side * 3.44}]
+        rect m4 [expr {$x - 0.15}] [expr {[lindex $islands 0] - 0.15}] [expr {$x + 0.15}] -4.91
+        rect m4 [expr {$edge - 0.15}] $bottom [expr {$edge + 0.15}] [expr {[lindex $islands 0] + 0.15}]
     }
+
+    # supply straps through the decoding rows and banks
     rect m3 -3.59 [expr {$bottom + 0.05}] -3.21 -19.91
-    rect m3 3.21 -34.3 3.59 -17.04
-    stack 1 3 3.4 -37.57
-    rect m3 3.21 [expr {$bottom + 0.05}] 3.59 -37.57
+    rect m3 3.21 -35.0 3.59 -17.04
+    stack 1 3 3.4 -38.27
+    rect m3 3.21 [expr {$bottom + 0.05}] 3.59 -38.27
 
     pin SAE m1 -3.7 -9.95 -3.4 -9.65
     pin BL m2 -3.53 -0.45 -3.23 -0.15
@@ -690,8 +703,8 @@ proc column {} {
     pin VDDP m3 [expr {$vddp_strap - 0.15}] 1.0 [expr {$vddp_strap + 0.15}] 1.3
     pin VSS m2 -0.15 1.0 0.15 1.3
     pin SAE m1 -$half [expr {$sense - 9.95}] [expr {-$half + 0.3}] [expr {$sense - 9.65}]
-    pin TRIM3 m1 0.3 [expr {$sense - 24.45}] 0.6 [expr {$sense - 24.15}]
-    foreach top {-26.05 -30.1 -34.15} weight {0 1 2} {
+    pin TRIM3 m1 0.3 [expr {$sense - 25.15}] 0.6 [expr {$sense - 24.85}]
+    foreach top {-26.75 -30.8 -34.85} weight {0 1 2} {
         pin TRIM$weight m1 -0.35 [expr {$sense + $top - 2.45}] -0.05 [expr {$sense + $top - 2.15}]
     }
     pin OUT m3 -0.66 [expr {$sense - 18.5}] -0.36 [expr {$sense - 18.2}]

@@ -20,7 +20,7 @@ SIZES = {
     'delay_second_n': (0.15, 0.13, 1),
     'input_pair': (4, 0.36, 2),
     'tail': (3, 0.13, 1),
-    'latch_n': (1, 0.3, 1),
+    'latch_n': (2, 0.3, 1),
     'latch_p': (0.6, 0.3, 1),
     'reset_int': (0.5, 0.13, 1),
     'reset_lat': (0.3, 0.13, 1),
@@ -35,11 +35,9 @@ SIZES = {
     'switch': (0.3, 0.13, 1),
 }
 
-# minimum mim is 1.14 um square, Ca = 2.13 fF
-UNIT = 1.14
-
-# bottom plates of the divider for weights 1, 2 and 4 (9, 4 and 1.5 Ca), so a unit swings 0.1, 0.2 and 0.4 Ca
-BOTTOM = (3.42, 2.28, 1.4)
+# trim units: Ca and Cb sides in um and the magnitude bit that switches the unit; bit 2 is two units of bit 1,
+# so its weight is twice bit 1's whatever the wiring adds to each middle net
+UNITS = ((1.14, 2.4, 0), (1.28, 1.7, 1), (1.28, 1.7, 2), (1.28, 1.7, 2))
 
 # sign input of each nor pair: the first side makes EN and loads INT, the second makes ENB and loads INTB
 SIDES = (('EN', 'SIGN_N'), ('ENB', 'TRIM3'))
@@ -274,17 +272,18 @@ for bit in range(3):
 # trim banks, mirrored about the core's axis
 for side, node, enable, middle in ((-1, 'INT', 'EN', 'MID'), (1, 'INTB', 'ENB', 'MIDB')):
     s.text('trim bank on %s, weights 1, 2 and 4' % node, -1320 if side < 0 else 1040, RAIL_Y - 40)
-    outer = side * (BANK_FIRST + 2 * BANK_PITCH)
+    outer = side * (BANK_FIRST + (len(UNITS) - 1) * BANK_PITCH)
     s.wire(side * BANK_X, INT_Y, side * BANK_X, RAIL_Y, node)
     s.wire(side * BANK_FIRST, RAIL_Y, outer, RAIL_Y, node)
-    for bit, bottom in enumerate(BOTTOM):
+    for index, (top, bottom, bit) in enumerate(UNITS):
         # the kit's symbol prints its capacitance formula unevaluated when the sides are in um, and the text
         # runs far to the outer side, so the bits are spaced for it and each switch sits between two such lines
-        x = side * (BANK_FIRST + bit * BANK_PITCH)
-        net = '%s%d' % (middle, bit)
-        top_plate, mid = s.place_mim('C%s%d' % (middle, bit), x, RAIL_Y + 50, um(UNIT), um(UNIT), flip=side > 0)
-        mid_top, low = s.place_mim('C%s%dB' % (middle, bit), x, RAIL_Y + 250, um(bottom), um(bottom), flip=side > 0)
-        switch = device('n', 'MSW%s%d' % (middle, bit), 'switch', x + side * 110, RAIL_Y + 150,
+        x = side * (BANK_FIRST + index * BANK_PITCH)
+        net = '%s%d' % (middle, index)
+        length = max(top, 1.15)
+        top_plate, mid = s.place_mim('C%s%d' % (middle, index), x, RAIL_Y + 50, um(top), um(length), flip=side > 0)
+        mid_top, low = s.place_mim('C%s%dB' % (middle, index), x, RAIL_Y + 250, um(bottom), um(bottom), flip=side > 0)
+        switch = device('n', 'MSW%s%d' % (middle, index), 'switch', x + side * 110, RAIL_Y + 150,
                         gate='left' if side < 0 else 'right')
         s.wire(x, RAIL_Y, *top_plate, node)
         s.wire(*mid, *mid_top, net)
