@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQUENCER := $(BUILD)/rtl/cadet_sequencer.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup setup-test all netlists rtl layout layout-rules layout-plot vectors test check macro trim-sweep wake-crossings crossings blocks sequencer flow model-random model-trim datasheet datasheet-benches datasheet-power datasheet-wake clean
+.PHONY: setup setup-test all netlists rtl layout layout-rules layout-plot vectors test check macro trim-sweep offset-columns wake-crossings crossings blocks sequencer flow model-random model-trim datasheet datasheet-benches datasheet-power datasheet-wake clean
 
 all: netlists rtl layout
 
@@ -78,6 +78,9 @@ macro: setup all
 # runs owed by the design review that CI does not make
 trim-sweep: all
 	signoff sim signoff/cadet.toml trim_sweep --corner tt --samples 3
+
+offset-columns: all
+	signoff sim signoff/cadet.toml offset_columns --corner tt,ss,ff --samples 0 -j 2 --out $(BUILD)/signoff/offset_columns
 
 wake-crossings: all
 	signoff sim signoff/cadet.toml wake --corner sf,fs

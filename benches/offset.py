@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "offset_deck.sp"
 MEASURES = ROOT / "benches" / "meas" / "offset.inc"
 
-SETTLE = 1.3e-9
+# the bitlines move after the sample, so a decision still resolving at ss sees a steady input
+SETTLE = 1.5e-9
 RAMP = 50e-12
 COMMON_MODE_DROP = 0.025
 
@@ -21,12 +22,21 @@ COMMON_MODE_DROP = 0.025
 COARSE = 5e-3
 GUIDED = 1e-3
 FINE = 0.4e-3
-# mean step per code out to code 7 at tt; the fine staircase around code 7 then lands without a move
-DESIGN_STEP = 2.95e-3
+# mean step per code out to code 7 at tt with the macro's SAE driver; the fine staircase around code 7 then lands
+# without a move
+DESIGN_STEP = 2.25e-3
 STEP_CODE = 3
 MOVES = 6
 REPEAT_LIMIT = 0.1e-3
+# charge tolerance of the time step: the deck's own for the fine staircases, and ngspice's default for the wider
+# ones, which only aim the fine staircase
+FINE_CHARGE = 1e-15
+AIM_CHARGE = 1e-14
 CODES = range(-7, 8)
+COMPARED_CODES = (0, 3, -3, 7, -7)
+# the deck's stand-in for the other seven columns, and the measured column's lines that each drawn column copies
+STAND_IN = "xcolumns_"
+COLUMN = ("xcells_bl", "xcells_blb", "xprecharge", "xwrite", "xwire_bl", "xwire_blb", "xrbl", "xrblb", "xsa", "xout")
 
 TYPICAL = {"process": "tt", "res": "typ", "cap": "typ", "temp": 27.0, "vdd": 1.2}
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|"
@@ -93,6 +103,22 @@ def crossing(levels, decisions):
     return levels[last_zero] + share * (levels[first_one] - levels[last_zero])
 
 
+def parse_edge(text):
+    """SAE's 50 % time and 10 to 90 % rise from the control-language measures sae_mid and sae_rise."""
+    found = {}
+    for name, value in re.findall(r"(?im)^\s*(sae_mid|sae_rise)\s*=\s*(\S+)", text):
+        if name.lower() in found:
+            raise OffsetError(f"measure {name} is printed twice")
+        found[name.lower()] = value
+    edge = []
+    for name in ("sae_mid", "sae_rise"):
+        value = found.get(name)
+        if value is None or not re.fullmatch(NUMBER, value) or not float(value) > 0:
+            raise OffsetError(f"measure {name} is {'missing' if value is None else 'failed'}")
+        edge.append(float(value))
+    return tuple(edge)
+
+
 def timing(text):
     """First measured firing, firing period and sample delay, from the .param line of the deck."""
     found = dict(re.findall(r"\b(tfirst|tperiod|tsample)=(\d+\.?\d*)n\b", text))
@@ -152,6 +178,30 @@ def trim_margin(offset, full_offsets):
     return full_offsets[-7]
 
 
+def sweep_values(offsets):
+    """The offsets of a sweep of every code, in code order. A missing code or a value that is not a finite number is
+    an error."""
+    values = []
+    for code in CODES:
+        value = offsets.get(code)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise OffsetError(f"the sweep has {'no' if value is None else 'no usable'} offset at code {code}")
+        values.append(value)
+    return values
+
+
+def least_fall(offsets):
+    """Least drop of the offset from one code to the next over the sweep, negative where a code raises it."""
+    values = sweep_values(offsets)
+    return min(lower - higher for lower, higher in zip(values, values[1:]))
+
+
+def trim_reach(offsets):
+    """Half the offset span from code -7 to code +7."""
+    values = sweep_values(offsets)
+    return (values[0] - values[-1]) / 2
+
+
 def section_parameters(path, section):
     """The .param values of one section of a kit corner library, as numbers."""
     match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", path.read_text())
@@ -186,6 +236,7 @@ class Session:
         self.code = 0
         self.last_levels = {}
         self.vdd = None
+        self.charge = None
         self.command("echo loaded")
 
     def command(self, text):
@@ -214,8 +265,9 @@ class Session:
             self.command(f"alterparam {name} = {value:.10g}")
         self.command(f"alterparam vdd = {vdd:.10g}")
         self.command("reset")
-        # the deck's .temp is read again by reset, so the temperature is set after it
+        # the deck's .temp and .option are read again by reset, so the temperature is set after it
         self.command(f"option temp = {temp:.10g}")
+        self.charge = None
         self.vdd = vdd
         self.trim(self.code)
 
@@ -224,14 +276,22 @@ class Session:
             self.command(f"alter {source} dc = {bit * self.vdd:.10g}")
         self.code = code
 
-    def decide(self, levels):
+    def tolerance(self, charge):
+        if charge != self.charge:
+            self.command(f"option chgtol = {charge:.3g}")
+            self.charge = charge
+
+    def decide(self, levels, keep=False):
+        """V(OUT) - V(OUTB) at each step of one staircase. With keep set, the transient stays loaded for more
+        measures and the caller destroys it."""
         common_mode = self.vdd - COMMON_MODE_DROP
         self.command(f"alter @vbl[pwl] = [ {pwl(levels, common_mode, 1)} ]")
         self.command(f"alter @vblb[pwl] = [ {pwl(levels, common_mode, -1)} ]")
         stop = FIRST + (len(levels) - 1) * PERIOD + SAMPLE + 0.1e-9
         reply = self.command(f"tran 50p {stop:.6e}")
         decisions = parse_decisions(reply, self.steps)
-        self.command("destroy all")
+        if not keep:
+            self.command("destroy all")
         return decisions
 
     def offset(self, code, guess=0.0, first=COARSE):
@@ -240,6 +300,7 @@ class Session:
         center, step = guess, first
         for _ in range(MOVES):
             levels = staircase(center, step, self.steps)
+            self.tolerance(FINE_CHARGE if step <= FINE else AIM_CHARGE)
             found = crossing(levels, self.decide(levels))
             if math.isinf(found):
                 edge = levels[-1] if found > 0 else levels[0]
@@ -254,9 +315,22 @@ class Session:
             center, step = found, FINE
         raise OffsetError(f"no crossing found at code {code} near {guess * 1e3:.1f} mV")
 
+    def sae_edge(self, center):
+        """SAE's 50 % time after the read-end source edge and its 10 to 90 % rise at the measured amplifier, on the
+        first measured firing of a staircase around the center, in seconds. The deck must save v(sae)."""
+        self.tolerance(FINE_CHARGE)
+        self.decide(staircase(center, FINE, self.steps), keep=True)
+        half, low, high = (f"{share * self.vdd:.6g}" for share in (0.5, 0.1, 0.9))
+        # the first measured firing is the third rise of SAE
+        reply = self.command(f"meas tran sae_mid trig at={FIRST:.6e} targ v(sae) val={half} rise=3\n"
+                             f"meas tran sae_rise trig v(sae) val={low} rise=3 targ v(sae) val={high} rise=3")
+        self.command("destroy all")
+        return parse_edge(reply)
+
     def repeat(self, code, levels):
         """Offset at a code from exactly a staircase used before."""
         self.trim(code)
+        self.tolerance(FINE_CHARGE)
         found = crossing(levels, self.decide(levels))
         if math.isinf(found):
             raise OffsetError(f"the repeated staircase at code {code} no longer crosses")
@@ -271,12 +345,43 @@ class Session:
             self.log.close()
 
 
-def write_deck(folder, header, netlist):
+def drawn_columns(text, count=7):
+    """The deck with its stand-in for the other columns replaced by drawn amplifiers, each on its own copy of the
+    measured column's bitline loads, at code 0 and with both bitlines at the common mode."""
+    lines = text.splitlines()
+    stand_in = [index for index, line in enumerate(lines) if line.startswith(STAND_IN)]
+    if not stand_in or stand_in != list(range(stand_in[0], stand_in[-1] + 1)):
+        raise OffsetError(f"the deck must hold its stand-in as one block of {STAND_IN}* lines")
+    column = {line.split()[0]: line.split() for line in lines if line.split() and line.split()[0] in COLUMN}
+    if sorted(column) != sorted(COLUMN):
+        raise OffsetError(f"the deck lacks {', '.join(sorted(set(COLUMN) - set(column)))} of the measured column")
+    block = [f"vbalanced balanced 0 {{vdd-{COMMON_MODE_DROP}}}"]
+    for number in range(1, count + 1):
+        nodes = {"bl": f"bl{number}", "blb": f"blb{number}", "bl_drive": "balanced", "blb_drive": "balanced",
+                 "trim3": "0", "trim2": "0", "trim1": "0", "trim0": "0", "out": f"out{number}", "outb": f"outb{number}",
+                 "q": f"q{number}"}
+        for name in COLUMN:
+            words = column[name]
+            block.append(" ".join([f"{words[0]}_column{number}"] + [nodes.get(word, word) for word in words[1:]]))
+    return "\n".join(lines[:stand_in[0]] + block + lines[stand_in[-1] + 1:]) + "\n"
+
+
+def write_deck(folder, header, netlist, compare=None):
+    """The staircase deck, or with compare set to "stand_in" or "drawn" a deck of the stand-in comparison, which also
+    saves SAE."""
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     text = DECK.read_text()
+    if compare not in (None, "stand_in", "drawn"):
+        raise OffsetError(f"no comparison deck {compare}")
+    if compare == "drawn":
+        text = drawn_columns(text)
+    if compare:
+        text, saved = re.subn(r"(?m)^\.save v\(out\) v\(outb\)$", ".save v(out) v(outb) v(sae)", text)
+        if saved != 1:
+            raise OffsetError("the deck must save v(out) v(outb) on one line")
     for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@STDCELLS@", stdcells), ("@MEASURES@", MEASURES)):
         text = text.replace(key, str(Path(value).resolve()))
-    deck = folder / "offset.sp"
+    deck = folder / (f"offset_{compare}.sp" if compare else "offset.sp")
     deck.write_text(text)
     return deck
 
@@ -300,20 +405,69 @@ def search(session):
     return before, step, trim_margin(before, full), chosen, offsets[chosen]
 
 
-def step_only(session, corner, parameters):
-    """Trim step at the bench's own corner, from codes +3 and -3 on one session."""
+def code_name(code):
+    return f"offset_code_{'m' if code < 0 else 'p'}{abs(code)}_mv"
+
+
+def sweep(session, before=None):
+    """Offset at every code at the session's condition. A code of one bit is guessed from the design step, and any
+    other code from the moves of its bits, so that most codes take a single staircase."""
+    offsets = {0: session.offset(0) if before is None else before}
+    for sign in (1, -1):
+        for magnitude in range(1, 8):
+            code = sign * magnitude
+            bits = [bit for bit in (1, 2, 4) if magnitude & bit]
+            if len(bits) == 1:
+                # bit 2 lies furthest from its design weight, so its first staircase is the wider one
+                guess, first = offsets[0] - code * DESIGN_STEP, GUIDED if magnitude == 4 else FINE
+            else:
+                guess, first = offsets[0] + sum(offsets[sign * bit] - offsets[0] for bit in bits), FINE
+            offsets[code] = session.offset(code, guess, first)
+    return offsets
+
+
+def step_sweep(session, corner, parameters):
+    """Every code at the bench's own corner on one session, with the step from codes +3 and -3, the least fall from
+    one code to the next and the full code's reach."""
     session.condition(parameters, corner["temp"], corner["vdd"])
-    plus = session.offset(STEP_CODE, -STEP_CODE * DESIGN_STEP, GUIDED)
-    minus = session.offset(-STEP_CODE, STEP_CODE * DESIGN_STEP, GUIDED)
-    print(f"offset_code_p{STEP_CODE}_mv = {plus * 1e3:.4f}")
-    print(f"offset_code_m{STEP_CODE}_mv = {minus * 1e3:.4f}")
-    print(f"trim_step_mv = {code_step(plus, minus) * 1e3:.4f}")
+    offsets = sweep(session)
+    for code in CODES:
+        print(f"{code_name(code)} = {offsets[code] * 1e3:.4f}")
+    print(f"trim_step_mv = {code_step(offsets[STEP_CODE], offsets[-STEP_CODE]) * 1e3:.4f}")
+    print(f"trim_least_fall_mv = {least_fall(offsets) * 1e3:.4f}")
+    print(f"trim_reach_mv = {trim_reach(offsets) * 1e3:.4f}")
+
+
+def compare(folder, header, netlist, corner, parameters):
+    """SAE's edge and the offset at the compared codes at the bench's own corner, with the deck's stand-in and with
+    seven drawn amplifiers on SAE."""
+    for load in ("stand_in", "drawn"):
+        session = Session(write_deck(folder, header, netlist, load), folder / f"offset_{load}.log")
+        try:
+            session.condition(parameters, corner["temp"], corner["vdd"])
+            at_zero = session.offset(0)
+            middle, rise = session.sae_edge(at_zero)
+            offsets = {}
+            for code in COMPARED_CODES:
+                found = at_zero if code == 0 else session.offset(code, at_zero - code * DESIGN_STEP, GUIDED)
+                # a second fine staircase half a step over the first halves the quantization of fully resolved
+                # decisions; finer steps than FINE read the memory of the step before
+                shifted = session.repeat(code, [level + FINE / 2 for level in session.last_levels[code]])
+                offsets[code] = (found + shifted) / 2
+        finally:
+            session.close()
+        print(f"{load}_sae_mid_ns = {middle * 1e9:.4f}")
+        print(f"{load}_sae_rise_ns = {rise * 1e9:.4f}")
+        for code, value in offsets.items():
+            print(f"{load}_{code_name(code)} = {value * 1e3:.4f}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--codes", action="store_true", help="also print the tt offset at every code")
-    parser.add_argument("--step", action="store_true", help="only the step per code at the bench's corner")
+    parser.add_argument("--step", action="store_true", help="only the sweep of every code at the bench's corner")
+    parser.add_argument("--columns", action="store_true",
+                        help="only the comparison of the SAE stand-in with seven drawn amplifiers at the bench's corner")
     arguments = parser.parse_args()
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -321,39 +475,47 @@ def main():
     corner = {"process": os.environ["SIGNOFF_PROCESS"], "res": os.environ.get("SIGNOFF_RES", "typ"),
               "cap": os.environ.get("SIGNOFF_CAP", "typ"), "temp": float(os.environ["SIGNOFF_TEMP"]),
               "vdd": float(os.environ["SIGNOFF_VDD"])}
-    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     typical = corner_parameters(models, TYPICAL)
     own = corner_parameters(models, corner)
+    if arguments.columns:
+        compare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner, own)
+        return
 
+    deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     session = Session(deck, folder / "offset.log")
     if arguments.step:
         try:
-            step_only(session, corner, own)
+            step_sweep(session, corner, own)
         finally:
             session.close()
         return
+
+    # at tt the search has already measured the held code at the bench's own corner
+    own_is_typical = all(corner[key] == TYPICAL[key] for key in TYPICAL)
     try:
         session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
         before, step, margin, code, residual = search(session)
         searched = session.last_levels[code]
-        sweep = {each: session.offset(each, before - each * step, GUIDED) for each in CODES} if arguments.codes else {}
+        codes = sweep(session, before) if arguments.codes else {}
 
-        session.condition(own, corner["temp"], corner["vdd"])
-        after = session.offset(code, residual, FINE)
-
-        session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
-        repeat = session.repeat(code, searched)
+        after, repeat = residual, None
+        if not own_is_typical:
+            session.condition(own, corner["temp"], corner["vdd"])
+            after = session.offset(code, residual, FINE)
+            session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
+            repeat = session.repeat(code, searched)
     finally:
         session.close()
 
     figures = {"offset_before_mv": before, "offset_after_mv": after, "trim_margin_mv": margin, "step_mv": step,
                "residual_mv": residual, "repeat_mv": repeat}
     for name, value in figures.items():
-        print(f"{name} = {value * 1e3:.4f}")
+        if value is not None:
+            print(f"{name} = {value * 1e3:.4f}")
     print(f"trim_code = {code}")
-    for each, value in sweep.items():
-        print(f"offset_code_{'m' if each < 0 else 'p'}{abs(each)}_mv = {value * 1e3:.4f}")
-    if abs(repeat - residual) > REPEAT_LIMIT:
+    for each in sorted(codes):
+        print(f"{code_name(each)} = {codes[each] * 1e3:.4f}")
+    if repeat is not None and abs(repeat - residual) > REPEAT_LIMIT:
         raise OffsetError(f"the last tt measurement gave {repeat * 1e3:.4f} mV against {residual * 1e3:.4f} mV in the search")
 
 

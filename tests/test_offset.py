@@ -44,7 +44,7 @@ def test_measure_count_follows_include():
 
 
 def test_deck_timing_matches_command():
-    assert (offset.FIRST, offset.PERIOD, offset.SAMPLE) == pytest.approx((7e-9, 2.5e-9, 0.95e-9))
+    assert (offset.FIRST, offset.PERIOD, offset.SAMPLE) == pytest.approx((7e-9, 2.5e-9, 1.35e-9))
     with pytest.raises(offset.OffsetError):
         offset.timing(".param tfirst=7n tperiod=2.5n\n")
 
@@ -180,3 +180,194 @@ def test_corner_library_sections(tmp_path):
     library.write_text(".LIB mos_tt\n  .param alpha = {vdd}\n.ENDL mos_tt\n")
     with pytest.raises(offset.OffsetError):
         offset.section_parameters(library, "mos_tt")
+
+
+# trim sweep
+
+def linear_sweep(zero, step):
+    return {code: zero - code * step for code in offset.CODES}
+
+
+def test_least_fall_and_reach_of_a_linear_sweep():
+    offsets = linear_sweep(3e-3, 2.5e-3)
+    assert offset.least_fall(offsets) == pytest.approx(2.5e-3)
+    assert offset.trim_reach(offsets) == pytest.approx(17.5e-3)
+    # a trim that works backwards falls by a negative step and reaches a negative span
+    backwards = linear_sweep(3e-3, -2.5e-3)
+    assert offset.least_fall(backwards) == pytest.approx(-2.5e-3)
+    assert offset.trim_reach(backwards) == pytest.approx(-17.5e-3)
+
+
+def test_least_fall_takes_the_worst_pair_wherever_it_lies():
+    low_end = linear_sweep(0.0, 3e-3)
+    low_end[-6] += 2e-3
+    high_end = linear_sweep(0.0, 3e-3)
+    high_end[6] -= 1e-3
+    # -7 to -6 falls by 1 mV in one sweep, 6 to 7 by 2 mV in the other
+    assert offset.least_fall(low_end) == pytest.approx(1e-3)
+    assert offset.least_fall(high_end) == pytest.approx(2e-3)
+    assert offset.least_fall(dict(reversed(list(low_end.items())))) == pytest.approx(1e-3)
+    assert offset.least_fall(dict(reversed(list(high_end.items())))) == pytest.approx(2e-3)
+
+
+def test_non_monotonic_sweep_of_the_drawn_amplifier():
+    # trim_step bench at tt on nominal devices, with the macro's SAE driver on the drawn sense amplifier
+    sweep_mv = [18.406, 15.721, 12.671, 9.6214, 12.525, 9.4992, 6.449, 3.3992, -0.0262, -3.098, -6.1473, -3.2017,
+                -6.6267, -9.6938, -12.724]
+    offsets = {code: value * 1e-3 for code, value in zip(offset.CODES, sweep_mv)}
+    assert offset.least_fall(offsets) == pytest.approx(-6.1473e-3 + 3.2017e-3)
+    assert offset.trim_reach(offsets) == pytest.approx((18.406e-3 + 12.724e-3) / 2)
+    assert offset.code_step(offsets[3], offsets[-3]) == pytest.approx((12.525e-3 + 6.1473e-3) / 6)
+
+
+def test_sweep_with_a_missing_or_garbled_code_fails():
+    offsets = linear_sweep(0.0, 3e-3)
+    del offsets[4]
+    for measure in (offset.least_fall, offset.trim_reach):
+        with pytest.raises(offset.OffsetError, match="code 4"):
+            measure(offsets)
+    for garbled in (math.nan, math.inf, -math.inf, "3.1", None, True):
+        offsets = linear_sweep(0.0, 3e-3)
+        offsets[-7] = garbled
+        with pytest.raises(offset.OffsetError, match="code -7"):
+            offset.least_fall(offsets)
+        with pytest.raises(offset.OffsetError, match="code -7"):
+            offset.trim_reach(offsets)
+
+
+class ScriptedSession:
+    """Answers offset() from a table and records each call."""
+
+    def __init__(self, table):
+        self.table = table
+        self.calls = []
+
+    def offset(self, code, guess=0.0, first=offset.COARSE):
+        self.calls.append((code, guess, first))
+        return self.table[code]
+
+
+def test_sweep_measures_every_code_once_and_guesses_from_its_bits():
+    bit_moves = {1: -3.5e-3, 2: -6.5e-3, 4: -9e-3}
+    table = {0: 1e-3}
+    for code in offset.CODES:
+        if code:
+            move = sum(value for bit, value in bit_moves.items() if abs(code) & bit)
+            table[code] = 1e-3 + (move if code > 0 else -move)
+    session = ScriptedSession(table)
+    offsets = offset.sweep(session)
+    assert offsets == table
+    assert sorted(call[0] for call in session.calls) == list(offset.CODES)
+    guesses = {code: (guess, first) for code, guess, first in session.calls}
+    assert guesses[0] == (0.0, offset.COARSE)
+    assert guesses[1] == (pytest.approx(1e-3 - offset.DESIGN_STEP), offset.FINE)
+    assert guesses[-2] == (pytest.approx(1e-3 + 2 * offset.DESIGN_STEP), offset.FINE)
+    assert guesses[4] == (pytest.approx(1e-3 - 4 * offset.DESIGN_STEP), offset.GUIDED)
+    for code in (3, 5, 6, 7, -3, -5, -6, -7):
+        assert guesses[code] == (pytest.approx(table[code]), offset.FINE)
+
+
+def test_sweep_keeps_a_given_code_zero_offset():
+    table = linear_sweep(2e-3, 3e-3)
+    session = ScriptedSession(table)
+    offset.sweep(session, before=2e-3)
+    assert 0 not in [call[0] for call in session.calls]
+
+
+# SAE edge of the stand-in comparison
+
+def test_sae_edge_from_control_language_measures():
+    text = ("sae_mid             =  2.808961e-10 targ=  7.280896e-09 trig=  7.000000e-09\n"
+            "sae_rise            =  3.951620e-10 targ=  7.537387e-09 trig=  7.142225e-09\n")
+    assert offset.parse_edge(text) == pytest.approx((2.808961e-10, 3.951620e-10))
+    with pytest.raises(offset.OffsetError, match="sae_rise is missing"):
+        offset.parse_edge(text.splitlines()[0])
+    with pytest.raises(offset.OffsetError, match="sae_mid is failed"):
+        offset.parse_edge(text.replace("2.808961e-10", "failed"))
+    with pytest.raises(offset.OffsetError, match="sae_mid is failed"):
+        offset.parse_edge(text.replace("2.808961e-10", "-2.808961e-10"))
+    with pytest.raises(offset.OffsetError, match="twice"):
+        offset.parse_edge(text + text.splitlines()[1])
+
+
+# deck
+
+def deck_lines():
+    return [line for line in offset.DECK.read_text().splitlines() if line and line[0] in "xv"]
+
+
+def test_new_elements_follow_the_measured_amplifier():
+    names = [line.split()[0] for line in deck_lines()]
+    amplifier = names.index("xsa")
+    assert names[:amplifier] == ["vdd", "vddp", "vsae", "xsae", "xcells_bl", "xcells_blb", "xprecharge", "xwrite",
+                                 "xwire_bl", "xwire_blb", "vbl", "vblb", "xrbl", "xrblb", "vtrim3", "vtrim2", "vtrim1",
+                                 "vtrim0"]
+    for name in ("xsae_buffer", "xsae_driver", "xwire_sae", "xcolumns_tail", "xcolumns_wire", "xout"):
+        assert names.index(name) > amplifier
+
+
+def test_sae_is_driven_by_the_controls_buffer_and_driver():
+    lines = {line.split()[0]: line.split() for line in deck_lines()}
+    assert lines["xsae"][1:3] == ["read_end", "read_end_in"]
+    assert lines["xsae_buffer"][1:3] == ["read_end", "sae_b"] and lines["xsae_buffer"][5:] == ["cadet_ctl_inv", "wp=1u",
+                                                                                               "wn=0.5u"]
+    assert lines["xsae_driver"][1:3] == ["sae_b", "sae"] and lines["xsae_driver"][5:] == ["cadet_ctl_inv", "wp=2u",
+                                                                                          "wn=1u"]
+    assert lines["xout"][1:4] == ["out", "outb", "0"]
+
+
+def test_drawn_columns_replace_the_stand_in():
+    text = offset.drawn_columns(offset.DECK.read_text())
+    assert offset.STAND_IN not in text
+    names = [line.split()[0] for line in text.splitlines() if line and line[0] in "xv"]
+    for number in range(1, 8):
+        for name in offset.COLUMN:
+            assert f"{name}_column{number}" in names
+    assert f"{offset.COLUMN[0]}_column8" not in names
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] in "xv"}
+    assert lines["xsa_column3"][1:10] == ["sae", "bl3", "blb3", "0", "0", "0", "0", "out3", "outb3"]
+    assert lines["xrbl_column3"][1:3] == ["balanced", "bl3"] and lines["xrblb_column3"][1:3] == ["balanced", "blb3"]
+    assert lines["xwire_blb_column3"][2:] == lines["xwire_blb"][2:]
+    assert lines["xcells_bl_column7"][2:] == lines["xcells_bl"][2:]
+    assert lines["vbalanced"] == ["vbalanced", "balanced", "0", f"{{vdd-{offset.COMMON_MODE_DROP}}}"]
+    # the measured column itself is unchanged
+    assert lines["xsa"][1:4] == ["sae", "bl", "blb"]
+
+
+def test_drawn_columns_need_the_stand_in_and_the_column():
+    text = offset.DECK.read_text()
+    with pytest.raises(offset.OffsetError, match="stand-in"):
+        offset.drawn_columns(text.replace(offset.STAND_IN, "xother_"))
+    split = text.replace("xcolumns_wire", "* a break\nxcolumns_wire")
+    with pytest.raises(offset.OffsetError, match="stand-in"):
+        offset.drawn_columns(split)
+    with pytest.raises(offset.OffsetError, match="xprecharge"):
+        offset.drawn_columns(text.replace("xprecharge vddp", "xpre vddp"))
+
+
+def test_comparison_decks_save_sae(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    plain = offset.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice").read_text()
+    assert ".save v(out) v(outb)\n" in plain and "xcolumns_tail" in plain
+    stand_in = offset.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "stand_in")
+    drawn = offset.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "drawn")
+    assert stand_in.name == "offset_stand_in.sp" and drawn.name == "offset_drawn.sp"
+    assert ".save v(out) v(outb) v(sae)" in stand_in.read_text() and "xcolumns_tail" in stand_in.read_text()
+    assert ".save v(out) v(outb) v(sae)" in drawn.read_text() and "xsa_column7" in drawn.read_text()
+    with pytest.raises(offset.OffsetError):
+        offset.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "nokit")
+
+
+def test_step_bench_prints_every_code_and_the_trim_figures(capsys):
+    table = linear_sweep(1e-3, 3e-3)
+    table[4] += 4e-3
+    session = ScriptedSession(table)
+    session.condition = lambda parameters, temp, vdd: None
+    offset.step_sweep(session, {"temp": 27.0, "vdd": 1.2}, {})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed)[:15] == [f"offset_code_{'m' if code < 0 else 'p'}{abs(code)}_mv" for code in offset.CODES]
+    assert float(printed["offset_code_m7_mv"]) == pytest.approx(22.0)
+    assert float(printed["offset_code_p4_mv"]) == pytest.approx(-7.0)
+    assert float(printed["trim_step_mv"]) == pytest.approx(3.0)
+    assert float(printed["trim_least_fall_mv"]) == pytest.approx(-1.0)
+    assert float(printed["trim_reach_mv"]) == pytest.approx(21.0)
