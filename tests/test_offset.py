@@ -212,12 +212,12 @@ def test_least_fall_takes_the_worst_pair_wherever_it_lies():
 
 def test_non_monotonic_sweep_of_the_drawn_amplifier():
     # trim_step bench at tt on nominal devices, with the macro's SAE driver on the drawn sense amplifier
-    sweep_mv = [18.406, 15.721, 12.671, 9.6214, 12.525, 9.4992, 6.449, 3.3992, -0.0262, -3.098, -6.1473, -3.2017,
-                -6.6267, -9.6938, -12.724]
+    sweep_mv = [18.394, 15.548, 12.568, 9.846, 12.561, 9.4859, 6.4624, 3.7848, 0.3352, -2.6786, -5.7433, -2.8213,
+                -6.0496, -8.8862, -12.008]
     offsets = {code: value * 1e-3 for code, value in zip(offset.CODES, sweep_mv)}
-    assert offset.least_fall(offsets) == pytest.approx(-6.1473e-3 + 3.2017e-3)
-    assert offset.trim_reach(offsets) == pytest.approx((18.406e-3 + 12.724e-3) / 2)
-    assert offset.code_step(offsets[3], offsets[-3]) == pytest.approx((12.525e-3 + 6.1473e-3) / 6)
+    assert offset.least_fall(offsets) == pytest.approx(-5.7433e-3 + 2.8213e-3)
+    assert offset.trim_reach(offsets) == pytest.approx((18.394e-3 + 12.008e-3) / 2)
+    assert offset.code_step(offsets[3], offsets[-3]) == pytest.approx((12.561e-3 + 5.7433e-3) / 6)
 
 
 def test_sweep_with_a_missing_or_garbled_code_fails():
