@@ -214,6 +214,198 @@ Memory between firings at ss
 Measures in a second transient
    A ``.meas param=`` measure fails in the second transient of one session, and ``v(out,outb)`` is not a vector there, so the command measures each output apart and subtracts in Python. ngspice's ``reset`` reads ``.temp`` again, so the temperature is set with ``option temp`` after it.
 
+SAE from the control's driver
+   The offset deck fired SAE from a kit buffer with a 20 ps edge on the measured amplifier alone, while the macro fires it from the control's SAE buffer and driver into eight columns and 3 fF of wire. The deck now takes READ_END from a kit buffer (sg13g2_buf_2, in place of the sense-timing stage), and the control's buffer and driver (cadet_ctl_inv, 1/0.5 um and 2/1 um) drive SAE with the macro's 3 fF and a stand-in for the other seven columns (next note). OUT and OUTB drive a cadet_output with ISO low in place of the kit NAND latch. Every new element is placed after the measured amplifier, because ngspice draws mismatch in netlist order. With the kit buffer put back on SAE and the new elements removed, samples 1 and 2 at tt read 20.0546 and -1.1828 mV before trim, exactly the old deck's figures, so old and new runs of a sample are the same amplifier. On nominal devices at tt (extracted sense amplifier, offset and trim_step benches with ``--samples 0``) the offset at code 0 moved from -0.70 to +3.78 mV, the step from codes +3 and -3 from 3.84 to 3.05 mV and the mean step out to code 7 from 2.69 to 2.27 mV.
+
+Stand-in for the other seven columns
+   Seven drawn amplifiers on SAE made a transient about ten times longer, so the CI deck loads SAE with the gates of seven amplifiers' SAE devices (two 1.5/0.13 um tail fingers, the 0.5 and 0.3 um resets, and the 0.15/0.6 um inverter to ISO) as kit devices with m=7 or m=14 and no mismatch, and with a kit capacitor for their wire. The drawn column's extracted netlist puts 4.86 fF of wire on SAE, all of it inside the sense amplifier's cell, so seven columns carry 34 fF. Against seven drawn amplifiers, each on its own balanced bitlines with the measured column's loads, that stand-in put the offsets at codes 0, +/-3 and +/-7 up to 0.69 mV (tt), 0.47 mV (ss) and 0.80 mV (ff) away (first run of the same command), and the step per code 3 % high, because the drawn amplifiers' inner nodes (IN, INT, TAIL) first follow SAE and then fall against it as they fire, so SAE rises faster at first and slower at the top. With 42 fF the largest difference was 0.41 mV at tt and 0.60 mV at ff, and with 50 fF it is 0.42 mV or less at all three corners, so the stand-in's capacitor is 50 fF. Coupling 17.8 fF of the wire to the output of a real inverter to ISO, which falls as SAE rises, overshot (1.05 mV at code +7, tt). The seven columns as 56 repeated devices and as five devices with m put SAE's 10 to 90 % crossings within 1 ps of each other at tt, ss and ff, and two devices seven times as wide took 2.8 s a transient against 4.2 s for the 56 (tt, 10 fC). The comparison is ``make offset-columns`` (nominal devices, two staircases half a step apart at each code, extracted sense amplifiers), and took 2,367 s of CPU for the three corners. The stand-in's SAE reaches half supply 20 to 90 ps late, while its rise is within 0.02 ns:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, stand-in
+        - tt, drawn
+        - ss, stand-in
+        - ss, drawn
+        - ff, stand-in
+        - ff, drawn
+      * - SAE 50 % time after the source edge (ns)
+        - 0.306
+        - 0.258
+        - 0.461
+        - 0.372
+        - 0.224
+        - 0.204
+      * - SAE rise, 10 to 90 % (ns)
+        - 0.449
+        - 0.444
+        - 0.641
+        - 0.622
+        - 0.325
+        - 0.329
+      * - offset at code 0 (mV)
+        - 3.69
+        - 3.50
+        - 3.26
+        - 2.85
+        - 6.10
+        - 5.90
+      * - offset at code +3 (mV)
+        - -5.81
+        - -5.85
+        - -3.30
+        - -3.71
+        - -6.05
+        - -6.05
+      * - offset at code -3 (mV)
+        - 12.46
+        - 12.25
+        - 9.30
+        - 8.95
+        - 17.25
+        - 16.85
+      * - offset at code +7 (mV)
+        - -12.14
+        - -12.10
+        - -7.83
+        - -8.24
+        - -13.85
+        - -13.85
+      * - offset at code -7 (mV)
+        - 18.40
+        - 18.07
+        - 13.56
+        - 13.20
+        - 24.65
+        - 24.25
+
+Time step through the slow SAE edge
+   With the control's driver, SAE rises in about 0.4 ns at tt, and at ngspice's charge tolerance of 10 fC (chgtol) the truncation-error check no longer limits the time step through the decision, because the amplifier's charges are a few fC. The nominal offset then depended on the time step by up to 1.5 mV, where the old deck's 20 ps edge held it within 0.2 mV. An ideal 0.4 ns ramp on SAE in place of the driver read 2.40 and 3.41 mV at code 0 with 10 fC and 0.1 fC, so the edge itself is the cause. The deck sets chgtol to 1 fC, which comes within 0.15 mV of the converged figures and costs about 1.9 times a transient at 10 fC. The command keeps 10 fC for the coarse and guided staircases, which only aim the fine one. Offsets in mV on nominal devices at tt, extracted sense amplifier, stand-in of 34 fF:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck and charge tolerance
+        - Code 0
+        - Code -7
+        - Code +3
+        - CPU, 9 transients
+      * - new, 10 fC
+        - 2.87
+        - 17.13
+        - -6.60
+        - 28 s
+      * - new, 1 fC
+        - 3.42
+        - 18.51
+        - -6.23
+        - 54 s
+      * - new, 0.1 fC
+        - 3.55
+        - 18.70
+        - -6.17
+        - 77 s
+      * - new, 0.01 fC
+        - 3.54
+        - 18.66
+        - -6.20
+        - 100 s
+      * - old, 10 fC
+        - -0.65
+        - 18.13
+        - -12.63
+        - 26 s
+      * - old, 0.01 fC
+        - -0.65
+        - 18.33
+        - -12.78
+        - 80 s
+
+   A relative tolerance of 1e-5, trtol=1 or a 10 ps largest step moved the figures the same way, to within 0.2 mV of the converged ones, at a similar cost.
+
+Sample time with the slow SAE
+   With the 1 ns READ_END pulse, SAE is high from about 0.3 to 1.33 ns after the source edge at tt, 0.44 to 1.50 ns at ss and 0.21 to 1.28 ns at ff. At the old sample time of 0.95 ns every decision within 1 mV of balance at ss read below 1 mV, and the staircase put the nominal offset at ss at 3.68 mV against 2.64 mV from the decisions that the outputs finally settled to. A wider pulse leaves less time for the reset: with 1.1, 1.2 and 1.3 ns at ss, LAT and LATB started the next firing 1.9, 6.3 and 11 mV apart depending on the decision before (0.5 mV with 1 ns), and a test 0.3 mV from balance followed the previous firing's +/-5 mV input (Memory between firings at ss). At ff the outputs begin to reset about 0.1 ns after SAE falls, and read 1.32, 1.22 and 0.70 V at 1.35, 1.40 and 1.45 ns. The pulse stays 1 ns and the period 2.5 ns, the outputs are sampled at 1.35 ns, and the bitlines step at 1.5 ns, after the sample. These figures come from the deck with the 34 fF stand-in at 10 fC, on the extracted sense amplifier and nominal devices.
+
+   At ss the decisions nearest balance still have not resolved at the sample. Over the fine staircases of the runs below, the decision nearest balance read at least 0.5 VDD in 95 of 140 staircases at tt, in every one at ff (four), and below 0.1 VDD in 7 of 140 at tt, three of three at ss (as low as 0.002 VDD), two of three at sf and two of five at fs. Their signs still gave monotonic staircases in every run, but their share moves the interpolated crossing by up to half a step (0.2 mV). Resolving them needs a longer period or a faster reset than the 2.5 ns period and the 1 ns pulse allow.
+
+A late decision disturbs the next firing
+   A step that lands within a few microvolts of balance resolves only as SAE falls, and the firing after it can read reversed. In the first sweep at 10 fC, code -7 read +0.37 V at 17.176 mV and -1.20 V at 17.576 mV, so the staircase was not monotonic. Staircases of 0.1 mV steps stopped the same way at tt and ff in the stand-in comparison, even at 1 fC. The bench keeps its 0.4 mV fine step, and the comparison halves its quantization with a second fine staircase half a step over the first.
+
+Trim sweep and wide draw
+   The trim-step bench sweeps all 15 codes and prints the least fall from one code to the next (row trim_monotonic, at least 1.25 mV at tt) and the full code's reach, half the span from -7 to +7. A code of one bit is guessed from the design step and any other from its bits' moves, so each code takes one fine staircase and bit 2 a guided one first (18 transients, 92 s). On nominal devices at tt (extracted sense amplifier):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - -7
+        - -6
+        - -5
+        - -4
+        - -3
+        - -2
+        - -1
+        - 0
+        - 1
+        - 2
+        - 3
+        - 4
+        - 5
+        - 6
+        - 7
+      * - Offset (mV)
+        - 18.39
+        - 15.55
+        - 12.57
+        - 9.85
+        - 12.56
+        - 9.49
+        - 6.46
+        - 3.78
+        - 0.34
+        - -2.68
+        - -5.74
+        - -2.82
+        - -6.05
+        - -8.89
+        - -12.01
+
+   The least fall is -2.92 mV, from code +3 to +4, the step from +3 and -3 is 3.05 mV and the reach 15.20 mV. Bit 2 moves the offset about as far as bit 1, so codes 3 and 4 and codes -3 and -4 swap, which the step from +/-3 alone never saw. The row trim_range_wide takes the trim margin over 40 fixed-seed samples at tt. signoff runs the 40 samples once for both trim-range rows, so the first 20 are those of the locked rows (a trial with rows of 2 and 3 samples made three runs). In the 40-sample run (offset bench, tt, extracted sense amplifier) the raw offset spans -10.80 to 30.00 mV, and the margin is below 0 at samples 1 (-5.21 mV), 6 (-0.56 mV), 22 (-1.71 mV) and 26 (-14.08 mV). Sample 26 is left at 14.08 mV after trim at the full code, above the 12 mV row, and the locked trim_range row now misses at samples 1 and 6. Both planted trim faults are still caught by the trim-step row on the new deck: the swapped sign reads -3.10 mV and the narrow weight-2 plate 4.71 mV.
+
+CPU of the offset command
+   The macro's driver, the output stage and the stand-in made a transient about 1.4 times longer at 10 fC, and the 1 fC charge tolerance costs about 1.9 times more. At tt the command takes the offset at the held code from its own search and skips the return to tt, and the design step of 2.25 mV puts code 7 in its first fine staircase. Single runs, CPU seconds of the whole command:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Before
+        - Now
+      * - offset, tt, nominal devices
+        - 14.7
+        - 28.0
+      * - offset, ss, nominal devices
+        - 15.5
+        - 39.1
+      * - offset, ff, nominal devices
+        - 21.3
+        - 40.4
+      * - offset, 40 samples at tt, mean
+        -
+        - 22.5
+      * - offset, 3 samples each at ss, ff, sf, fs, mean
+        -
+        - 36.6
+      * - trim step
+        - 9.3
+        - 92
+      * - trim step, fault_trim_sign and fault_model_step
+        -
+        - 135 and 111
+
+   The command is over its CPU of before. Scaled by the last CI run's ratio of 27 s a run in CI to about 15 s a single run, the offset bench with the 20 added runs of trim_range_wide and the three sweeps (trim_step and its two faults) would add about 1.3 CPU-hours to CI, past its 3 CPU-hours.
+
 Control
 -------
 
