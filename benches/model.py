@@ -248,7 +248,7 @@ def sense_amplifier(folder, header, netlist, corner):
         session.condition(offset.corner_parameters(models, corner), corner["temp"], corner["vdd"])
         at_zero = session.offset(0)
 
-        # a fine staircase around each guess lands in one transient when the guess is within 2.6 mV, and the
+        # a fine staircase around each guess lands in one transient when the guess is within 1.4 mV, and the
         # search widens it where it is not
         weights, offsets = {}, {0: at_zero}
         for name in WEIGHTS:

@@ -11,7 +11,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "offset_deck.sp"
-MEASURES = ROOT / "benches" / "meas" / "offset.inc"
 
 # the bitlines move after the sample, so a decision still resolving at ss sees a steady input
 SETTLE = 1.5e-9
@@ -24,8 +23,11 @@ GUIDED = 1e-3
 FINE = 0.4e-3
 # mean step per code out to code 7 at tt with the macro's SAE driver; the fine staircase around code 7 then lands
 # without a move
-DESIGN_STEP = 2.25e-3
+DESIGN_STEP = 3.6e-3
 STEP_CODE = 3
+# staircase lengths: a wide staircase aims, and the fine one needs only a few steps about a close guess
+WIDE_STEPS = 14
+FINE_STEPS = 8
 MOVES = 6
 REPEAT_LIMIT = 0.1e-3
 # charge tolerance of the time step: the deck's own for the fine staircases, and ngspice's default for the wider
@@ -48,15 +50,19 @@ class OffsetError(Exception):
     pass
 
 
-def step_count(text=None):
-    """Number of staircase steps, fixed by the measures one0, zero0, one1 ... in offset.inc."""
-    text = MEASURES.read_text() if text is None else text
-    names = re.findall(r"(?im)^\.meas\s+tran\s+(one|zero)(\d+)\s", text)
-    count = len(names) // 2
-    if not count or sorted(names, key=lambda name: (int(name[1]), name[0] == "zero")) != names or \
-            names != [(kind, str(index)) for index in range(count) for kind in ("one", "zero")]:
-        raise OffsetError("offset.inc must hold the measures one0, zero0, one1, zero1 ... in sequence")
-    return count
+def measure_lines(count, first=None, period=None, sample=None):
+    """Control-language measures of V(OUT) and V(OUTB) at the sample instant of each of count firings, named one0,
+    zero0, one1 ... in that order."""
+    first, period, sample = (FIRST if first is None else first, PERIOD if period is None else period,
+                             SAMPLE if sample is None else sample)
+    if count < 2:
+        raise OffsetError(f"a staircase needs at least two steps, not {count}")
+    lines = []
+    for index in range(count):
+        at = first + index * period + sample
+        lines.append(f"meas tran one{index} find v(out) at={at:.6e}")
+        lines.append(f"meas tran zero{index} find v(outb) at={at:.6e}")
+    return "\n".join(lines)
 
 
 def parse_decisions(text, count):
@@ -232,7 +238,6 @@ class Session:
         self.log = open(log, "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=deck.parent, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.steps = step_count()
         self.code = 0
         self.last_levels = {}
         self.vdd = None
@@ -288,8 +293,8 @@ class Session:
         self.command(f"alter @vbl[pwl] = [ {pwl(levels, common_mode, 1)} ]")
         self.command(f"alter @vblb[pwl] = [ {pwl(levels, common_mode, -1)} ]")
         stop = FIRST + (len(levels) - 1) * PERIOD + SAMPLE + 0.1e-9
-        reply = self.command(f"tran 50p {stop:.6e}")
-        decisions = parse_decisions(reply, self.steps)
+        self.command(f"tran 50p {stop:.6e}")
+        decisions = parse_decisions(self.command(measure_lines(len(levels))), len(levels))
         if not keep:
             self.command("destroy all")
         return decisions
@@ -298,28 +303,31 @@ class Session:
         """Offset at a trim code, from a staircase around the guess, then a fine one around the first estimate."""
         self.trim(code)
         center, step = guess, first
+        count = FINE_STEPS if step <= FINE else WIDE_STEPS
         for _ in range(MOVES):
-            levels = staircase(center, step, self.steps)
+            levels = staircase(center, step, count)
             self.tolerance(FINE_CHARGE if step <= FINE else AIM_CHARGE)
             found = crossing(levels, self.decide(levels))
             if math.isinf(found):
                 edge = levels[-1] if found > 0 else levels[0]
                 # the next staircase keeps the old edge inside it, since a decision at exactly that level
                 # can read one way at the end of a staircase and the other way at the start of the next
-                step = COARSE if step >= GUIDED else GUIDED
-                center = edge + math.copysign((self.steps - 1) / 4 * step, found)
+                step, count = (COARSE if step >= GUIDED else GUIDED), WIDE_STEPS
+                center = edge + math.copysign((count - 1) / 4 * step, found)
                 continue
             if step <= FINE:
                 self.last_levels[code] = levels
                 return found
-            center, step = found, FINE
+            # a coarse bracket is wider than a short fine staircase
+            center, count = found, (WIDE_STEPS if step >= COARSE else FINE_STEPS)
+            step = FINE
         raise OffsetError(f"no crossing found at code {code} near {guess * 1e3:.1f} mV")
 
     def sae_edge(self, center):
         """SAE's 50 % time after the read-end source edge and its 10 to 90 % rise at the measured amplifier, on the
         first measured firing of a staircase around the center, in seconds. The deck must save v(sae)."""
         self.tolerance(FINE_CHARGE)
-        self.decide(staircase(center, FINE, self.steps), keep=True)
+        self.decide(staircase(center, FINE, FINE_STEPS), keep=True)
         half, low, high = (f"{share * self.vdd:.6g}" for share in (0.5, 0.1, 0.9))
         # the first measured firing is the third rise of SAE
         reply = self.command(f"meas tran sae_mid trig at={FIRST:.6e} targ v(sae) val={half} rise=3\n"
@@ -379,7 +387,7 @@ def write_deck(folder, header, netlist, compare=None):
         text, saved = re.subn(r"(?m)^\.save v\(out\) v\(outb\)$", ".save v(out) v(outb) v(sae)", text)
         if saved != 1:
             raise OffsetError("the deck must save v(out) v(outb) on one line")
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@STDCELLS@", stdcells), ("@MEASURES@", MEASURES)):
+    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@STDCELLS@", stdcells)):
         text = text.replace(key, str(Path(value).resolve()))
     deck = folder / (f"offset_{compare}.sp" if compare else "offset.sp")
     deck.write_text(text)
@@ -426,6 +434,16 @@ def sweep(session, before=None):
     return offsets
 
 
+def step_only(session, corner, parameters):
+    """Trim step at the bench's own corner, from codes +3 and -3 on one session."""
+    session.condition(parameters, corner["temp"], corner["vdd"])
+    plus = session.offset(STEP_CODE, -STEP_CODE * DESIGN_STEP, GUIDED)
+    minus = session.offset(-STEP_CODE, STEP_CODE * DESIGN_STEP, GUIDED)
+    print(f"{code_name(STEP_CODE)} = {plus * 1e3:.4f}")
+    print(f"{code_name(-STEP_CODE)} = {minus * 1e3:.4f}")
+    print(f"trim_step_mv = {code_step(plus, minus) * 1e3:.4f}")
+
+
 def step_sweep(session, corner, parameters):
     """Every code at the bench's own corner on one session, with the step from codes +3 and -3, the least fall from
     one code to the next and the full code's reach."""
@@ -465,7 +483,8 @@ def compare(folder, header, netlist, corner, parameters):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--codes", action="store_true", help="also print the tt offset at every code")
-    parser.add_argument("--step", action="store_true", help="only the sweep of every code at the bench's corner")
+    parser.add_argument("--step", action="store_true", help="only the step per code at the bench's corner")
+    parser.add_argument("--sweep", action="store_true", help="only the sweep of every code at the bench's corner")
     parser.add_argument("--columns", action="store_true",
                         help="only the comparison of the SAE stand-in with seven drawn amplifiers at the bench's corner")
     arguments = parser.parse_args()
@@ -483,9 +502,9 @@ def main():
 
     deck = write_deck(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     session = Session(deck, folder / "offset.log")
-    if arguments.step:
+    if arguments.step or arguments.sweep:
         try:
-            step_sweep(session, corner, own)
+            (step_only if arguments.step else step_sweep)(session, corner, own)
         finally:
             session.close()
         return

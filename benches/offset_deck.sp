@@ -2,7 +2,6 @@ cadet sense amplifier offset staircase
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@STDCELLS@"
-.include "@MEASURES@"
 
 * decisions near balance need a tighter tolerance than the timing benches, or one step can read reversed, and the
 * macro's slow SAE edge needs a charge tolerance below ngspice's 10 fC, or the time step grows through the decision

@@ -114,7 +114,7 @@ def test_model_step_from_codes_plus_and_minus_three():
 
 def test_staircase_guesses_from_the_weights_found():
     found = model.bit_weights(OFFSETS[0], OFFSETS)
-    assert model.weight_guess({}, "p1") == pytest.approx(2.95e-3)
+    assert model.weight_guess({}, "p1") == pytest.approx(model.offset.DESIGN_STEP)
     assert model.weight_guess(found, "p2") == pytest.approx(7.34)
     assert model.weight_guess(found, "p4") == pytest.approx(13.74)
     assert model.weight_guess(found, "m1") == pytest.approx(3.67)

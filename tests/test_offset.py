@@ -21,10 +21,16 @@ def ngspice_log(deck):
 
 # measures on a known staircase
 
-def test_measures_and_interpolation_on_synthetic_staircase():
-    text = ngspice_log(CASES / "offset_staircase.sp")
-    count = offset.step_count()
-    assert count == 14
+def staircase_log(folder, count=14):
+    deck = (CASES / "offset_staircase.sp").read_text()
+    control = f".control\ntran 10p 25n\n{offset.measure_lines(count, 3e-9, 1.5e-9, 0.6e-9)}\n.endc\n"
+    (folder / "offset_staircase.sp").write_text(deck.replace(".end\n", control + ".end\n"))
+    return ngspice_log(folder / "offset_staircase.sp")
+
+
+def test_measures_and_interpolation_on_synthetic_staircase(tmp_path):
+    count = 14
+    text = staircase_log(tmp_path, count)
     decisions = offset.parse_decisions(text, count)
     assert decisions[7] == pytest.approx(-1.0, abs=1e-6)
     assert decisions[8] == pytest.approx(-0.3, abs=1e-6)
@@ -34,13 +40,23 @@ def test_measures_and_interpolation_on_synthetic_staircase():
     assert offset.crossing(levels, decisions) == pytest.approx(3.75e-3, abs=1e-9)
 
 
-def test_measure_count_follows_include():
-    text = offset.MEASURES.read_text()
-    assert offset.step_count(text) == 14
+def test_measure_lines_name_and_time_each_step():
+    lines = offset.measure_lines(3, 7e-9, 2.5e-9, 1.35e-9).splitlines()
+    assert [line.split()[2] for line in lines] == ["one0", "zero0", "one1", "zero1", "one2", "zero2"]
+    assert [line.split()[4] for line in lines[::2]] == ["v(out)"] * 3
+    assert [line.split()[4] for line in lines[1::2]] == ["v(outb)"] * 3
+    times = [float(line.split("at=")[1]) for line in lines]
+    assert times == pytest.approx([8.35e-9, 8.35e-9, 10.85e-9, 10.85e-9, 13.35e-9, 13.35e-9])
+    assert len(offset.measure_lines(offset.FINE_STEPS).splitlines()) == 2 * offset.FINE_STEPS
     with pytest.raises(offset.OffsetError):
-        offset.step_count(text.replace("zero5 ", "zero50 "))
+        offset.measure_lines(1)
+
+
+def test_short_staircase_measures_fail_past_their_count():
+    text = "\n".join(f"one{index} = 1.0\nzero{index} = 0.0" for index in range(offset.FINE_STEPS))
+    assert len(offset.parse_decisions(text, offset.FINE_STEPS)) == offset.FINE_STEPS
     with pytest.raises(offset.OffsetError):
-        offset.step_count("* nothing here\n")
+        offset.parse_decisions(text, offset.WIDE_STEPS)
 
 
 def test_deck_timing_matches_command():
@@ -153,8 +169,8 @@ def test_log_without_measures_fails():
         offset.parse_decisions("Doing analysis at TEMP = 27.0\nNo. of Data Rows : 10\n", 14)
 
 
-def test_failed_measure_fails():
-    text = ngspice_log(CASES / "offset_staircase.sp").replace("one3                =  0.000000e+00", "one3                =   failed")
+def test_failed_measure_fails(tmp_path):
+    text = staircase_log(tmp_path).replace("one3                =  0.000000e+00", "one3                =   failed")
     with pytest.raises(offset.OffsetError, match="one3 is failed"):
         offset.parse_decisions(text, 14)
 
