@@ -73,5 +73,6 @@ xd_pin6 q6 0 cparasitic c=1.4f
 xd_pin7 q7 0 cparasitic c=1.4f
 
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(xmacro.wl2) v(xmacro.wl5) v(xmacro.sae)
-.tran 0.2n 49n uic
+* a 0.1 ns print step caps the time step, since at sf Newton stopped at a 0.2 ns step at the end of the supply ramp
+.tran 0.1n 49n uic
 .end
