@@ -28,6 +28,9 @@ STEP_CODE = 3
 # staircase lengths: a wide staircase aims, and the fine one needs only a few steps about a close guess
 WIDE_STEPS = 14
 FINE_STEPS = 8
+# a residual under this share of the mean step leaves the neighbour further away, because no code step falls
+# below 0.8 of the mean
+NEIGHBOUR_SHARE = 0.3
 MOVES = 6
 REPEAT_LIMIT = 0.1e-3
 # charge tolerance of the time step: the deck's own for the fine staircases, and ngspice's default for the wider
@@ -299,11 +302,12 @@ class Session:
             self.command("destroy all")
         return decisions
 
-    def offset(self, code, guess=0.0, first=COARSE):
-        """Offset at a trim code, from a staircase around the guess, then a fine one around the first estimate."""
+    def offset(self, code, guess=0.0, first=COARSE, wide=False):
+        """Offset at a trim code, from a staircase around the guess, then a fine one around the first estimate. With
+        wide set the first staircase takes the long count whatever its step."""
         self.trim(code)
         center, step = guess, first
-        count = FINE_STEPS if step <= FINE else WIDE_STEPS
+        count = FINE_STEPS if step <= FINE and not wide else WIDE_STEPS
         for _ in range(MOVES):
             levels = staircase(center, step, count)
             self.tolerance(FINE_CHARGE if step <= FINE else AIM_CHARGE)
@@ -405,9 +409,10 @@ def search(session):
     if center not in offsets:
         offsets[center] = session.offset(center, before - center * step, FINE)
 
-    # the offset falls as the code rises, so only the neighbour on the side of the residual can come closer
+    # the offset falls as the code rises, so only the neighbour on the side of the residual can come closer, and
+    # only where the residual is near half a step
     neighbour = center + (1 if offsets[center] > 0 else -1)
-    if neighbour in CODES and neighbour not in offsets:
+    if neighbour in CODES and neighbour not in offsets and abs(offsets[center]) > NEIGHBOUR_SHARE * abs(step):
         offsets[neighbour] = session.offset(neighbour, before - neighbour * step, FINE)
     chosen = nearest_code(offsets)
     return before, step, trim_margin(before, full), chosen, offsets[chosen]
@@ -520,7 +525,8 @@ def main():
         after, repeat = residual, None
         if not own_is_typical:
             session.condition(own, corner["temp"], corner["vdd"])
-            after = session.offset(code, residual, FINE)
+            # the held code moves by up to about 4 mV between corners, more than a short fine staircase spans
+            after = session.offset(code, residual, FINE, wide=True)
             session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
             repeat = session.repeat(code, searched)
     finally:

@@ -7,7 +7,7 @@ cadet sense amplifier offset staircase
 * macro's slow SAE edge needs a charge tolerance below ngspice's 10 fC, or the time step grows through the decision
 .option reltol=1e-4 chgtol=1e-15
 
-.param tfirst=7n tperiod=2.5n tsample=1.35n
+.param tfirst=5.5n tperiod=2.5n tsample=1.35n
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}

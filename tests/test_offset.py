@@ -60,7 +60,7 @@ def test_short_staircase_measures_fail_past_their_count():
 
 
 def test_deck_timing_matches_command():
-    assert (offset.FIRST, offset.PERIOD, offset.SAMPLE) == pytest.approx((7e-9, 2.5e-9, 1.35e-9))
+    assert (offset.FIRST, offset.PERIOD, offset.SAMPLE) == pytest.approx((5.5e-9, 2.5e-9, 1.35e-9))
     with pytest.raises(offset.OffsetError):
         offset.timing(".param tfirst=7n tperiod=2.5n\n")
 
@@ -258,9 +258,23 @@ class ScriptedSession:
         self.table = table
         self.calls = []
 
-    def offset(self, code, guess=0.0, first=offset.COARSE):
+    def offset(self, code, guess=0.0, first=offset.COARSE, wide=False):
         self.calls.append((code, guess, first))
         return self.table[code]
+
+
+def test_search_takes_the_neighbour_only_near_half_a_step():
+    # 3 mV a code from +10 mV: code 3 leaves +1 mV, and code 4 is measured only when that is near half a step
+    near = ScriptedSession({0: 10e-3, 7: -11e-3, 3: 1e-3, 4: -2e-3})
+    assert offset.search(near)[3] == 3
+    assert sorted(call[0] for call in near.calls) == [0, 3, 4, 7]
+    close = ScriptedSession({0: 9.3e-3, 7: -11.7e-3, 3: 0.3e-3, 4: -2.7e-3})
+    assert offset.search(close)[3:] == (3, pytest.approx(0.3e-3))
+    assert sorted(call[0] for call in close.calls) == [0, 3, 7]
+    # the same on the negative side, where the neighbour lies at the more negative code
+    negative = ScriptedSession({0: -10e-3, -7: 11e-3, -3: -1e-3, -4: 2e-3})
+    assert offset.search(negative)[3] == -3
+    assert sorted(call[0] for call in negative.calls) == [-7, -4, -3, 0]
 
 
 def test_sweep_measures_every_code_once_and_guesses_from_its_bits():
