@@ -398,13 +398,17 @@ def write_deck(folder, header, netlist, compare=None):
     return deck
 
 
-def search(session):
-    """Code of least offset at tt, with the figures that lead to it, all in volts."""
+def search(session, reach=True):
+    """Code of least offset at tt, with the figures that lead to it, all in volts. Without reach the full code is
+    not measured, the code is estimated from the design step, and the step and margin are None."""
     before = session.offset(0)
     direction = 1 if before >= 0 else -1
-    full = {7 * direction: session.offset(7 * direction, before - 7 * direction * DESIGN_STEP, FINE)}
-    step = (before - full[7 * direction]) / (7 * direction)
-    offsets = {0: before, **full}
+    offsets, step, margin = {0: before}, DESIGN_STEP, None
+    if reach:
+        full = {7 * direction: session.offset(7 * direction, before - 7 * direction * DESIGN_STEP, FINE)}
+        step = (before - full[7 * direction]) / (7 * direction)
+        offsets.update(full)
+        margin = trim_margin(before, full)
     center = estimate_code(before, step)
     if center not in offsets:
         offsets[center] = session.offset(center, before - center * step, FINE)
@@ -415,7 +419,16 @@ def search(session):
     if neighbour in CODES and neighbour not in offsets and abs(offsets[center]) > NEIGHBOUR_SHARE * abs(step):
         offsets[neighbour] = session.offset(neighbour, before - neighbour * step, FINE)
     chosen = nearest_code(offsets)
-    return before, step, trim_margin(before, full), chosen, offsets[chosen]
+    return before, (step if reach else None), margin, chosen, offsets[chosen]
+
+
+def around(levels, found, count=4):
+    """The count levels of a staircase nearest its crossing, to measure the crossing again in a shorter staircase."""
+    if not levels[0] <= found <= levels[-1] or count < 2 or count > len(levels):
+        raise OffsetError("the crossing lies outside the staircase")
+    below = max(index for index, level in enumerate(levels) if level <= found)
+    start = min(max(below - count // 2 + 1, 0), len(levels) - count)
+    return levels[start:start + count]
 
 
 def code_name(code):
@@ -518,7 +531,8 @@ def main():
     own_is_typical = all(corner[key] == TYPICAL[key] for key in TYPICAL)
     try:
         session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
-        before, step, margin, code, residual = search(session)
+        # the trim range rows are judged at tt, so the runs at the other corners only need the code
+        before, step, margin, code, residual = search(session, reach=own_is_typical or arguments.codes)
         searched = session.last_levels[code]
         codes = sweep(session, before) if arguments.codes else {}
 
@@ -528,7 +542,7 @@ def main():
             # the held code moves by up to about 4 mV between corners, more than a short fine staircase spans
             after = session.offset(code, residual, FINE, wide=True)
             session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
-            repeat = session.repeat(code, searched)
+            repeat = session.repeat(code, around(searched, residual))
     finally:
         session.close()
 

@@ -277,6 +277,27 @@ def test_search_takes_the_neighbour_only_near_half_a_step():
     assert sorted(call[0] for call in negative.calls) == [-7, -4, -3, 0]
 
 
+def test_search_without_reach_measures_no_full_code():
+    step = offset.DESIGN_STEP
+    session = ScriptedSession({0: 3.2 * step, 3: 0.2 * step})
+    before, found_step, margin, code, residual = offset.search(session, reach=False)
+    assert (code, residual) == (3, pytest.approx(0.2 * step))
+    assert found_step is None and margin is None
+    assert sorted(call[0] for call in session.calls) == [0, 3]
+
+
+def test_around_takes_the_levels_nearest_the_crossing():
+    levels = [float(level) for level in range(14)]
+    assert offset.around(levels, 6.3) == [5.0, 6.0, 7.0, 8.0]
+    assert offset.around(levels, 0.5) == [0.0, 1.0, 2.0, 3.0]
+    assert offset.around(levels, 12.7) == [10.0, 11.0, 12.0, 13.0]
+    assert offset.crossing(offset.around(levels, 6.3), [-1.0, -1.0, 1.0, 1.0]) == pytest.approx(6.5)
+    with pytest.raises(offset.OffsetError):
+        offset.around(levels, 13.5)
+    with pytest.raises(offset.OffsetError):
+        offset.around(levels, -0.5)
+
+
 def test_sweep_measures_every_code_once_and_guesses_from_its_bits():
     bit_moves = {1: -3.5e-3, 2: -6.5e-3, 4: -9e-3}
     table = {0: 1e-3}
