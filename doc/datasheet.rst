@@ -156,7 +156,7 @@ CADET contains no feedback amplifier and no self-biased block. The sense amplifi
 Trim
 ----
 
-The trim code is sign-magnitude. The offset is the amount by which BL must exceed BLB for the sense amplifier to read one, and a positive code (TRIMc[3] low) loads the side that cancels a positive offset. Each integration node carries one divider per magnitude bit: a minimum MIM from the node to a middle net and a larger MIM from the middle net to VSS, with an NMOS that shorts the middle net to VSS. The code is chosen for each column at tt, 1.2 V and 27 C, and then held at every corner. The offset command finds it for each mismatch sample by a staircase search in one ngspice session, and then measures the offset at the corner with the code held.
+The trim code is sign-magnitude. The offset is the amount by which BL must exceed BLB for the sense amplifier to read one, and a positive code (TRIMc[3] low) loads the side that cancels a positive offset. Each integration node carries four dividers, one for bit 0, one for bit 1 and two alike for bit 2, each a MIM from the node to a middle net and a MIM from the middle net to VSS, with an NMOS that shorts the middle net to VSS. The code is chosen for each column at tt, 1.2 V and 27 C, and then held at every corner. The offset command finds it for each mismatch sample by a staircase search in one ngspice session, and then measures the offset at the corner with the code held. It fires SAE through the control's SAE buffer and driver, loaded by the amplifier, a stand-in for the other seven columns' SAE inputs and the macro's 3 fF of wire, and sets each bitline through a kit resistor of about 10 kOhm (rppd) against the column's idle precharge and write driver, its wire and the eight cells' 1.1 fF of access-device drain, with OUT and OUTB on a cadet_output.
 
 Figures
 -------

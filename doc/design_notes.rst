@@ -72,7 +72,7 @@ Sense amplifier
 ---------------
 
 Latch offset dominated
-   With the input gates near VDD the input pair runs at a high overdrive and gives little gain ahead of the latch, so the latch devices' mismatch reached the input almost one to one (15 and 9 mV rms at 0.13 um). The latch NMOS were made 3/0.4 um and the PMOS 1.5/0.4 um. The raw offset is still about 10 mV rms, against about 5 mV planned, so the trim step was raised to about 3.6 mV a code to cover it.
+   With the input gates near VDD the input pair runs at a high overdrive and gives little gain ahead of the latch, so the latch devices' mismatch reached the input almost one to one (15 and 9 mV rms at 0.13 um). The latch NMOS were made 3/0.4 um and the PMOS 1.5/0.4 um. The raw offset was still about 10 mV rms, against about 5 mV planned, so the trim step was raised to about 3.6 mV a code to cover it. The energy rebuild took the latch back to 1/0.3 and 0.6/0.3 um (Power, third attempt), and the latch NMOS are now 2/0.3 um (Offset spread against the reach).
 
 Both outputs high at ff
    A 14 um tail collapsed both integration nodes within 60 ps at ff, 105 C, both latch nodes fell to about 0.6 V and OUT and OUTB rose together. The tail was cut to 6 um and the output inverters were made NMOS-heavy, so their trip point sits below the losing side's dip.
@@ -96,7 +96,7 @@ Unskewed isolation delay
    Plain delay inverters turned the pass devices off about 60 ps after SAE, once the channel had formed, and the high bitline still fell 0.28 V at tt. Skewed inverters (a strong pull-down, then a strong pull-up) cut this to 0.19 V, at 16 ps more decision time at tt and 35 ps more at ss.
 
 Trim step with one divider per weight
-   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca give 3.6 to 3.8 mV on the schematic. On the drawn amplifier, whose integration nodes carry about 14 fF of wiring each, the mean step from code 0 to the full code is 2.6 to 2.9 mV, and the step from codes +3 and -3 (the trim_step row) is about 3.8 mV at tt. Bit 0 is weaker than a binary weight (about 3.2 mV against 3.9 mV), so the steps alternate between 3.0 and 4.7 mV, and the sweep stays monotonic.
+   With one divider per weight, bottom plates of 4, 1.5 and 0.25 Ca gave 6.6 mV a code on the smaller integration nodes. Bottom plates of 9, 4 and 1.5 Ca gave 3.6 to 3.8 mV on the schematic. On the drawn amplifier, fired from a kit buffer, the mean step from code 0 to the full code was 2.6 to 2.9 mV and the step from codes +3 and -3 about 3.8 mV at tt. On the macro's SAE drive that drawing was not binary (Trim weights on the drawn nodes).
 
 Energy window
    The block bench first integrated the supply current across the trim-code change, which read 16 fJ high on one firing. The windows now leave the change out.
@@ -192,6 +192,15 @@ Integration node resets
 
 Smaller tail
    A 2.5 um tail took SAE to 13.85 fF a column, but the nominal offset at tt moved to -1.17 mV and the trim step fell to 3.70 mV. Its drawing reorders the devices, and on the new draw the trim reach fell 0.36 mV short of sample 17 at tt. A 2.0 um tail took 13.13 fF, with a nominal offset of -2.35 mV and a step of 3.73 mV. The tail stays 3 um in two fingers.
+
+Trim weights on the drawn nodes
+   On the macro's SAE drive bit 2 of the drawn trim moved the offset about as far as bit 1, so codes 3 and 4 swapped and the full code reached about 15 mV (Trim sweep and wide draw, under Offset bench). The middle nets of bits 0 and 1 each carried about 1.3 fF of wire to their integration node, in parallel with a Ca of about 2 fF, because the INT and INTB lines ran on Metal4 under every MID plate on Metal5 down to bit 2's unit, where they ended. Bit 2's middle net saw 0.5 fF. Moving the lines to Metal3 and then to the banks' outer edge did not cut that coupling below 0.9 fF, because most of it comes from each unit's own INT island and the line beside the plate (next note), so the drawing now makes it alike for every unit. The banks are four rows, each an INT and an INTB unit: bit 0 (Ca 1.14 by 1.15 um, Cb 2.4 um), bit 1 (Ca 1.28 um, Cb 1.7 um), and two rows of the bit 1 unit for bit 2, whose switches share EN2 and ENB2, so bit 2 is twice bit 1 whatever the wiring adds. The lines run past the bottom of the last unit, and the extracted middle nets carry 0.92 fF (bit 0), 1.01 fF (bit 1 and the first bit 2 unit) and 0.87 fF (the last unit) to their node. The model's bench reads bit weights of 4.00, 7.65 and 14.92 mV on the positive sign and 4.00, 7.30 and 14.22 mV on the negative at tt (nominal devices, extracted sense amplifier, macro's SAE drive).
+
+INT lines under the banks
+   With the INT and INTB lines on Metal3 under the banks, INT carried 9.24 fF of wire to VSS against 7.50 fF with Metal4 lines at the banks' outer edge, and its middle nets 0.80 to 0.84 fF against 0.91 to 1.01 fF (extracted sense amplifier). The lower layer sits nearer the switches' Metal1 and Metal2 and the substrate, so the lines are on Metal4 at x = +/-3.44 um, clear of the MID plates, with the VSS via of each Cb plate moved in to x = -/+2.88 um to keep 0.21 um from them.
+
+Offset spread against the reach
+   On the macro's SAE drive the offset before trim had a standard deviation of 8.6 mV over 24 fixed seeds at tt (the offset deck with the control's driver into a 100 fF kit capacitor, extracted sense amplifier), so the reach of about 17 mV covered about two standard deviations. With mismatch drawn on one device group at a time, the input pair and the latch NMOS gave 4.7 and 4.8 mV each and every other group less than 1 mV. Scaling widths in the extracted netlist on the same seeds, twice the latch NMOS gave 6.8 mV, twice the input pair 7.2 mV and both 5.5 mV. Drawn with the rebuilt trim, both doubled gave 3.8 mV over 48 seeds, because the larger integration nodes give more gain ahead of the latch, but a firing took 148 fJ against 113 fJ at tt. The drawing keeps the input pair at 4/0.36 um and doubles the latch NMOS to 2/0.3 um in two 1 um fingers, which gave 5.5 mV over 48 seeds and 131 fJ a firing, and from SAE at half supply to OUT at half supply with a 20 mV input 375 ps at tt and 543 ps at ss against 384 and 599 ps (the same deck). The 18 fJ a firing are about 7 uW of the power row at 50 MHz of reads. With the rebuilt trim and the latch NMOS at 1 um, the decisions were not monotonic at a 1.25 ns sample in 3 of 25 runs (input pair as drawn) and 10 of 25 (input pair doubled).
 
 Offset bench
 ------------
@@ -322,7 +331,7 @@ Time step through the slow SAE edge
         - -12.78
         - 80 s
 
-   A relative tolerance of 1e-5, trtol=1 or a 10 ps largest step moved the figures the same way, to within 0.2 mV of the converged ones, at a similar cost.
+   A relative tolerance of 1e-5, trtol=1 or a 10 ps largest step moved the figures the same way, to within 0.2 mV of the converged ones, at a similar cost. On the rebuilt amplifier 1 fC reads 3.05, -23.08 and 14.17 mV at codes 0, +7 and -3 against 3.36, -22.85 and 14.40 mV at 0.1 fC (nominal devices at tt), so it is within 0.32 mV there. Breakpoints every 10 or 20 ps through each decision at 10 fC cost as much and read 0.27 mV from 1 fC.
 
 Sample time with the slow SAE
    With the 1 ns READ_END pulse, SAE is high from about 0.3 to 1.33 ns after the source edge at tt, 0.44 to 1.50 ns at ss and 0.21 to 1.28 ns at ff. At the old sample time of 0.95 ns every decision within 1 mV of balance at ss read below 1 mV, and the staircase put the nominal offset at ss at 3.68 mV against 2.64 mV from the decisions that the outputs finally settled to. A wider pulse leaves less time for the reset: with 1.1, 1.2 and 1.3 ns at ss, LAT and LATB started the next firing 1.9, 6.3 and 11 mV apart depending on the decision before (0.5 mV with 1 ns), and a test 0.3 mV from balance followed the previous firing's +/-5 mV input (Memory between firings at ss). At ff the outputs begin to reset about 0.1 ns after SAE falls, and read 1.32, 1.22 and 0.70 V at 1.35, 1.40 and 1.45 ns. The pulse stays 1 ns and the period 2.5 ns, the outputs are sampled at 1.35 ns, and the bitlines step at 1.5 ns, after the sample. These figures come from the deck with the 34 fF stand-in at 10 fC, on the extracted sense amplifier and nominal devices.
@@ -333,7 +342,7 @@ A late decision disturbs the next firing
    A step that lands within a few microvolts of balance resolves only as SAE falls, and the firing after it can read reversed. In the first sweep at 10 fC, code -7 read +0.37 V at 17.176 mV and -1.20 V at 17.576 mV, so the staircase was not monotonic. Staircases of 0.1 mV steps stopped the same way at tt and ff in the stand-in comparison, even at 1 fC. The bench keeps its 0.4 mV fine step, and the comparison halves its quantization with a second fine staircase half a step over the first.
 
 Trim sweep and wide draw
-   The trim-step bench sweeps all 15 codes and prints the least fall from one code to the next (row trim_monotonic, at least 1.25 mV at tt) and the full code's reach, half the span from -7 to +7. A code of one bit is guessed from the design step and any other from its bits' moves, so each code takes one fine staircase and bit 2 a guided one first (18 transients, 92 s). On nominal devices at tt (extracted sense amplifier):
+   The trim-code bench (trim_codes) sweeps all 15 codes and prints the least fall from one code to the next (row trim_monotonic, at least 1.25 mV at tt) and the full code's reach, half the span from -7 to +7. A code of one bit is guessed from the design step and any other from its bits' moves, so each code takes one fine staircase and bit 2 a guided one first (18 transients, 92 s). On nominal devices at tt (extracted sense amplifier):
 
    .. list-table::
       :header-rows: 1
@@ -373,8 +382,11 @@ Trim sweep and wide draw
 
    The least fall is -2.92 mV, from code +3 to +4, the step from +3 and -3 is 3.05 mV and the reach 15.20 mV. Bit 2 moves the offset about as far as bit 1, so codes 3 and 4 and codes -3 and -4 swap, which the step from +/-3 alone never saw. The row trim_range_wide takes the trim margin over 40 fixed-seed samples at tt. signoff runs the 40 samples once for both trim-range rows, so the first 20 are those of the locked rows (a trial with rows of 2 and 3 samples made three runs). In the 40-sample run (offset bench, tt, extracted sense amplifier) the raw offset spans -10.80 to 30.00 mV, and the margin is below 0 at samples 1 (-5.21 mV), 6 (-0.56 mV), 22 (-1.71 mV) and 26 (-14.08 mV). Sample 26 is left at 14.08 mV after trim at the full code, above the 12 mV row, and the locked trim_range row now misses at samples 1 and 6. Both planted trim faults are still caught by the trim-step row on the new deck: the swapped sign reads -3.10 mV and the narrow weight-2 plate 4.71 mV.
 
+Staircases of eight fine steps
+   A fine staircase that follows a guess or a guided staircase now takes 8 steps (2.8 mV) in place of 14, and one that follows the 5 mV coarse staircase keeps 14, so each still covers the bracket before it. The measures are control-language meas commands written for each staircase's length, in place of the deck's 14 fixed .meas lines. With the design step at the rebuilt trim's 3.6 mV a run at ss took 6 transients and 25 s of CPU against 8 transients and 31 s (two samples, two at once). The sweep of every code moved from the trim-step bench to trim_codes, so the two planted trim faults rerun only the step from codes +3 and -3 (13.6 s at tt). The whole CI then took 10,923 s of CPU, past its 3 CPU-hours, with the offset command at about 27 s a run over 120 runs. The runs at the corners other than tt now skip the full code, because the trim range rows are judged at tt alone, and estimate the code from the design step. The search measures the neighbour of its estimated code only where the residual exceeds 0.3 of the mean step, the first staircase at a corner takes 14 fine steps because the held code moves by up to about 4 mV from tt, the return check at tt repeats the four steps about the crossing, and the firings start 1.5 ns sooner. On two samples each at ff and fs the command took 103 s of CPU against 138 s, with the same codes and offsets after trim within 0.3 mV.
+
 CPU of the offset command
-   The macro's driver, the output stage and the stand-in made a transient about 1.4 times longer at 10 fC, and the 1 fC charge tolerance costs about 1.9 times more. At tt the command takes the offset at the held code from its own search and skips the return to tt, and the design step of 2.25 mV puts code 7 in its first fine staircase. Single runs, CPU seconds of the whole command:
+   The macro's driver, the output stage and the stand-in made a transient about 1.4 times longer at 10 fC, and the 1 fC charge tolerance costs about 1.9 times more. At tt the command takes the offset at the held code from its own search and skips the return to tt, and a design step near the mean step to code 7 (2.25 mV on that amplifier, 3.6 mV on the rebuilt trim) puts code 7 in its first fine staircase. Single runs, CPU seconds of the whole command:
 
    .. list-table::
       :header-rows: 1
@@ -404,7 +416,7 @@ CPU of the offset command
         -
         - 135 and 111
 
-   The command is over its CPU of before. Scaled by the last CI run's ratio of 27 s a run in CI to about 15 s a single run, the offset bench with the 20 added runs of trim_range_wide and the three sweeps (trim_step and its two faults) would add about 1.3 CPU-hours to CI, past its 3 CPU-hours.
+   The command was then over its CPU of before. Scaled by the last CI run's ratio of 27 s a run in CI to about 15 s a single run, the offset bench with the 20 added runs of trim_range_wide and the three sweeps (trim_step and its two faults) would have added about 1.3 CPU-hours to CI, past its 3 CPU-hours. What was cut is in Staircases of eight fine steps.
 
 Control
 -------
@@ -765,7 +777,7 @@ d_cosim output delay
    d_cosim delays its outputs by 1 ns unless told otherwise, which put the sequencer's outputs 1 ns after the clock. The model sets delay=0.2n, about a kit flip-flop's clock-to-output, and kit buffers drive the macro pins.
 
 Time steps that collapsed at one point
-   Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). In the two that were examined a slow node was passing a gate's threshold (the gated clocks in the margin run, the write-end node in the macro run). Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA. After the control's drivers were sized for their loads, two more runs stopped the same way at the end of a write, as the write-end node passed the threshold of its buffer: the access bench at ss, 105 C (77.99 ns) and the model's transistor read at tt (26.76 ns). Fifty Newton iterations a time point instead of ten stopped both at the same instants, and an abstol of 100 pA passed both, so the macro's configurations now set 100 pA. The drawn column's configuration keeps 10 pA.
+   Three runs stopped with a time step too small, the step cut down to about 1e-22 s at one point: a cell-margin run at sf (sample 7, 10.41 ns), the access bench at ss (177.5 ns) and, after the write-end change, the macro bench at ff (106.4 ns). In the two that were examined a slow node was passing a gate's threshold (the gated clocks in the margin run, the write-end node in the macro run). Any small change of tolerance moved the stop or removed it, which points at Newton's convergence test and not at the circuit. An abstol of 10 pA (ngspice's default is 1 pA) passed all three, and every configuration now sets it. No row reads a current below about 10 nA. After the control's drivers were sized for their loads, two more runs stopped the same way at the end of a write, as the write-end node passed the threshold of its buffer: the access bench at ss, 105 C (77.99 ns) and the model's transistor read at tt (26.76 ns). Fifty Newton iterations a time point instead of ten stopped both at the same instants, and an abstol of 100 pA passed both, so the macro's configurations now set 100 pA. The drawn column's configuration keeps 10 pA. After the latch pull-downs were doubled (Offset spread against the reach) the macro, wake and entry-write benches at ss stopped the same way at 4.633 ns, during power-up, as the address flip-flops settled, and the model's transistor read at sf at 2.850 ns, at the end of the supply ramp, on the bench's clock buffer. abstol of 1 nA, gmin of 10 pS, 100 Newton iterations, maxord=2 and the sparse solver all stopped at the same instants. A voltage tolerance of 10 uV (vntol, 1 uV by default) passed the three ss runs, and the macro configurations now set it. The model read at sf still stopped, and passed with a 0.1 ns print step, which caps the time step, with a supply ramp 0.1 ns longer, or with a rounded ramp end. The model read now uses the 0.1 ns step.
 
 CI time
    The CI run before these changes took about 4.5 CPU-hours against 3. ngspice spends over 90 % of a whole-macro run evaluating about 2,300 PSP devices, at about 3.8 Newton iterations a time point and 200 time points a clock cycle, so only fewer devices or fewer cycles shorten a bench. Looser tolerances did not pay on the access bench at tt: reltol=2e-3 saved 11 % and moved the access time by 0.7 %, abstol=1e-10 with vntol=1e-5 stopped with a time step too small, and a 1 ns maximum step, trtol=10 and device bypass saved nothing. ngspice sets trtol to 1 for the whole circuit when XSPICE devices (the d_source stimulus, its bridges, d_cosim) are present, so trtol has no effect on the whole-macro benches. The eight capture flip-flops took 19 % of the access bench's time. Q now carries the D-pin capacitance of a kit flip-flop and is read 0.2 ns before the next edge, the kit flip-flop's setup time at the slow corner with a fast data edge. The access bench interleaves its first writes with the reads (25 cycles instead of 31), the macro bench leaves reset for its first access two cycles sooner, and the cell-margin bench releases PRE_HOLD before its first edge (50 ns instead of 65 ns). The whole .ci/run then took 1133 s on 8 cores and about 2.4 CPU-hours (design review, R8).
