@@ -25,13 +25,18 @@ FINE = 0.4e-3
 # without a move
 DESIGN_STEP = 3.6e-3
 STEP_CODE = 3
-# staircase lengths: a wide staircase aims, and the fine one needs only a few steps about a close guess
+# staircase lengths: a wide staircase aims, and the fine one needs only a few steps about a close guess; a guided
+# staircase after a coarse one spans its 5 mV bracket
 WIDE_STEPS = 14
 FINE_STEPS = 8
+GUIDED_STEPS = 7
 # a residual under this share of the mean step leaves the neighbour further away, because no code step falls
 # below 0.8 of the mean
 NEIGHBOUR_SHARE = 0.3
 MOVES = 6
+# mean move of the held code's offset from tt to each corner over the offset rows' 20 samples (extracted sense
+# amplifier, the macro's SAE drive); the first staircase at a corner is centred on it
+CORNER_MOVE = {"ss": 0.8e-3, "ff": 1.8e-3, "sf": -0.6e-3, "fs": 2.7e-3}
 REPEAT_LIMIT = 0.1e-3
 # charge tolerance of the time step: the deck's own for the fine staircases, and ngspice's default for the wider
 # ones, which only aim the fine staircase
@@ -50,6 +55,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class OffsetError(Exception):
+    pass
+
+
+class NotMonotonic(OffsetError):
     pass
 
 
@@ -105,7 +114,7 @@ def crossing(levels, decisions):
         return math.inf
     first_one = ones.index(True)
     if first_one == 0 or not all(ones[first_one:]):
-        raise OffsetError("decisions are not monotonic in the input")
+        raise NotMonotonic("decisions are not monotonic in the input")
     last_zero = first_one - 1
     low, high = decisions[last_zero], decisions[first_one]
     share = -low / (high - low)
@@ -302,16 +311,18 @@ class Session:
             self.command("destroy all")
         return decisions
 
-    def offset(self, code, guess=0.0, first=COARSE, wide=False):
+    def offset(self, code, guess=0.0, first=COARSE, wide=False, last=FINE):
         """Offset at a trim code, from a staircase around the guess, then a fine one around the first estimate. With
-        wide set the first staircase takes the long count whatever its step."""
+        wide set the first staircase takes the long count whatever its step. With last set to GUIDED the search ends
+        with a guided staircase, which finds the offset to within its 1 mV step at the aiming charge tolerance."""
+        if last not in (FINE, GUIDED):
+            raise OffsetError(f"a search ends with a fine or a guided staircase, not a {last * 1e3:g} mV one")
         self.trim(code)
         center, step = guess, first
         count = FINE_STEPS if step <= FINE and not wide else WIDE_STEPS
         for _ in range(MOVES):
-            levels = staircase(center, step, count)
             self.tolerance(FINE_CHARGE if step <= FINE else AIM_CHARGE)
-            found = crossing(levels, self.decide(levels))
+            levels, found = self.cross(staircase(center, step, count))
             if math.isinf(found):
                 edge = levels[-1] if found > 0 else levels[0]
                 # the next staircase keeps the old edge inside it, since a decision at exactly that level
@@ -319,13 +330,27 @@ class Session:
                 step, count = (COARSE if step >= GUIDED else GUIDED), WIDE_STEPS
                 center = edge + math.copysign((count - 1) / 4 * step, found)
                 continue
-            if step <= FINE:
-                self.last_levels[code] = levels
+            if step <= last:
+                if step <= FINE:
+                    self.last_levels[code] = levels
                 return found
+            if last == GUIDED:
+                center, count, step = found, GUIDED_STEPS, GUIDED
+                continue
             # a coarse bracket is wider than a short fine staircase
             center, count = found, (WIDE_STEPS if step >= COARSE else FINE_STEPS)
             step = FINE
         raise OffsetError(f"no crossing found at code {code} near {guess * 1e3:.1f} mV")
+
+    def cross(self, levels):
+        """The levels and crossing of one staircase. A step that lands within a few microvolts of balance can leave its
+        decision unresolved at the sample and disturb the next firing; where the decisions are then not monotonic,
+        the staircase runs once more half a step higher, and a second miss is an error."""
+        try:
+            return levels, crossing(levels, self.decide(levels))
+        except NotMonotonic:
+            shifted = [level + (levels[1] - levels[0]) / 2 for level in levels]
+            return shifted, crossing(shifted, self.decide(shifted))
 
     def sae_edge(self, center):
         """SAE's 50 % time after the read-end source edge and its 10 to 90 % rise at the measured amplifier, on the
@@ -333,9 +358,9 @@ class Session:
         self.tolerance(FINE_CHARGE)
         self.decide(staircase(center, FINE, FINE_STEPS), keep=True)
         half, low, high = (f"{share * self.vdd:.6g}" for share in (0.5, 0.1, 0.9))
-        # the first measured firing is the third rise of SAE
-        reply = self.command(f"meas tran sae_mid trig at={FIRST:.6e} targ v(sae) val={half} rise=3\n"
-                             f"meas tran sae_rise trig v(sae) val={low} rise=3 targ v(sae) val={high} rise=3")
+        # the first measured firing is the second rise of SAE
+        reply = self.command(f"meas tran sae_mid trig at={FIRST:.6e} targ v(sae) val={half} rise=2\n"
+                             f"meas tran sae_rise trig v(sae) val={low} rise=2 targ v(sae) val={high} rise=2")
         self.command("destroy all")
         return parse_edge(reply)
 
@@ -399,11 +424,13 @@ def write_deck(folder, header, netlist, compare=None):
 
 
 def search(session, reach=True):
-    """Code of least offset at tt, with the figures that lead to it, all in volts. Without reach the full code is
-    not measured, the code is estimated from the design step, and the step and margin are None."""
-    before = session.offset(0)
+    """Code of least offset at tt, with the figures that lead to it, all in volts. Without reach the offset at code 0
+    is found only to the guided step, the full code is not measured, the code is estimated from the design step, and
+    the offset before trim, the step and the margin are None."""
+    before = session.offset(0, last=FINE if reach else GUIDED)
     direction = 1 if before >= 0 else -1
-    offsets, step, margin = {0: before}, DESIGN_STEP, None
+    # without reach the guided offset at code 0 only aims; code 0 is measured again if it is the estimate
+    offsets, step, margin = ({0: before} if reach else {}), DESIGN_STEP, None
     if reach:
         full = {7 * direction: session.offset(7 * direction, before - 7 * direction * DESIGN_STEP, FINE)}
         step = (before - full[7 * direction]) / (7 * direction)
@@ -419,7 +446,12 @@ def search(session, reach=True):
     if neighbour in CODES and neighbour not in offsets and abs(offsets[center]) > NEIGHBOUR_SHARE * abs(step):
         offsets[neighbour] = session.offset(neighbour, before - neighbour * step, FINE)
     chosen = nearest_code(offsets)
-    return before, (step if reach else None), margin, chosen, offsets[chosen]
+    return (before if reach else None), (step if reach else None), margin, chosen, offsets[chosen]
+
+
+def corner_guess(residual, process):
+    """Where the first staircase at a corner is centred: the residual at tt moved by the corner's mean move."""
+    return residual + CORNER_MOVE.get(process, 0.0)
 
 
 def around(levels, found, count=4):
@@ -531,7 +563,7 @@ def main():
     own_is_typical = all(corner[key] == TYPICAL[key] for key in TYPICAL)
     try:
         session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
-        # the trim range rows are judged at tt, so the runs at the other corners only need the code
+        # the offset before trim and the trim range are judged at tt, so the runs at the other corners only need the code
         before, step, margin, code, residual = search(session, reach=own_is_typical or arguments.codes)
         searched = session.last_levels[code]
         codes = sweep(session, before) if arguments.codes else {}
@@ -540,7 +572,7 @@ def main():
         if not own_is_typical:
             session.condition(own, corner["temp"], corner["vdd"])
             # the held code moves by up to about 4 mV between corners, more than a short fine staircase spans
-            after = session.offset(code, residual, FINE, wide=True)
+            after = session.offset(code, corner_guess(residual, corner["process"]), FINE, wide=True)
             session.condition(typical, TYPICAL["temp"], TYPICAL["vdd"])
             repeat = session.repeat(code, around(searched, residual))
     finally:

@@ -7,16 +7,16 @@ cadet sense amplifier offset staircase
 * macro's slow SAE edge needs a charge tolerance below ngspice's 10 fC, or the time step grows through the decision
 .option reltol=1e-4 chgtol=1e-15
 
-.param tfirst=5.5n tperiod=2.5n tsample=1.35n
+.param tfirst=3n tperiod=2.5n tsample=1.35n
 
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 
 * read end, one firing a step
-* two firings ahead of the first measured one bring the amplifier to its repeating state
+* one firing ahead of the first measured one, at its level, brings the amplifier to its repeating state
 * a kit buffer stands in for the control's sense-timing stage, and the control's SAE buffer and driver follow the
 * amplifier below
-vsae read_end_in 0 pulse(0 {vdd} {tfirst-2*tperiod} 20p 20p 1n {tperiod})
+vsae read_end_in 0 pulse(0 {vdd} {tfirst-tperiod} 20p 20p 1n {tperiod})
 xsae read_end read_end_in vdd 0 sg13g2_buf_2
 
 * column on the bitlines, as in cadet_column, with precharge off and write driver idle

@@ -59,7 +59,8 @@ def read_access(spec):
 
 
 def read_offsets(spec):
-    """{corner: [(sample, before, after)]} from each offset run's log, samples in order."""
+    """{corner: [(sample, before, after)]} from each offset run's log, samples in order. The offset before trim is
+    measured at tt only, so before is None at the other corners."""
     folders = sorted(path for path in (Path(spec) / "offset").glob("*_sample_*") if path.is_dir())
     if not folders:
         raise PlotError(f"no offset runs in {spec}")
@@ -68,9 +69,9 @@ def read_offsets(spec):
         corner, sample = corner_label(folder.name)
         log = folder / "command.log"
         values = figures(log.read_text()) if log.is_file() else {}
-        if "offset_before_mv" not in values or "offset_after_mv" not in values:
-            raise PlotError(f"{log} prints no offset before and after trim")
-        found.setdefault(corner, []).append((sample, values["offset_before_mv"], values["offset_after_mv"]))
+        if "offset_after_mv" not in values or (corner == "tt" and "offset_before_mv" not in values):
+            raise PlotError(f"{log} prints no offset {'before and ' if corner == 'tt' else ''}after trim")
+        found.setdefault(corner, []).append((sample, values.get("offset_before_mv"), values["offset_after_mv"]))
     return {corner: sorted(rows) for corner, rows in found.items()}
 
 

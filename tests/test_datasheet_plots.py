@@ -34,12 +34,18 @@ def test_access_without_its_figure_fails(case):
 def test_offsets_by_corner_and_sample():
     offsets = plot_datasheet.read_offsets(CASE / "spec")
     assert offsets["tt"] == [(1, 20.438, -0.2042), (2, -0.3954, 1.1)]
-    assert offsets["ff"] == [(1, -2.0863, 8.7525)]
+    assert offsets["ff"] == [(1, None, 8.7525)]
 
 
 def test_offsets_without_the_after_figure_fail(case):
     (case / "spec/offset/ff_sample_1/command.log").write_text("offset_before_mv = -2.0863\n")
     with pytest.raises(plot_datasheet.PlotError):
+        plot_datasheet.read_offsets(case / "spec")
+
+
+def test_offsets_at_tt_without_the_before_figure_fail(case):
+    (case / "spec/offset/tt_sample_2/command.log").write_text("offset_after_mv = 1.1\n")
+    with pytest.raises(plot_datasheet.PlotError, match="before"):
         plot_datasheet.read_offsets(case / "spec")
 
 

@@ -60,7 +60,7 @@ def test_short_staircase_measures_fail_past_their_count():
 
 
 def test_deck_timing_matches_command():
-    assert (offset.FIRST, offset.PERIOD, offset.SAMPLE) == pytest.approx((5.5e-9, 2.5e-9, 1.35e-9))
+    assert (offset.FIRST, offset.PERIOD, offset.SAMPLE) == pytest.approx((3.0e-9, 2.5e-9, 1.35e-9))
     with pytest.raises(offset.OffsetError):
         offset.timing(".param tfirst=7n tperiod=2.5n\n")
 
@@ -257,9 +257,11 @@ class ScriptedSession:
     def __init__(self, table):
         self.table = table
         self.calls = []
+        self.lasts = []
 
-    def offset(self, code, guess=0.0, first=offset.COARSE, wide=False):
+    def offset(self, code, guess=0.0, first=offset.COARSE, wide=False, last=offset.FINE):
         self.calls.append((code, guess, first))
+        self.lasts.append(last)
         return self.table[code]
 
 
@@ -282,8 +284,57 @@ def test_search_without_reach_measures_no_full_code():
     session = ScriptedSession({0: 3.2 * step, 3: 0.2 * step})
     before, found_step, margin, code, residual = offset.search(session, reach=False)
     assert (code, residual) == (3, pytest.approx(0.2 * step))
-    assert found_step is None and margin is None
+    assert before is None and found_step is None and margin is None
     assert sorted(call[0] for call in session.calls) == [0, 3]
+    # code 0 only aims the search, to the guided step; the code found is measured fine
+    assert session.lasts == [offset.GUIDED, offset.FINE]
+    with_reach = ScriptedSession({0: 3.2 * step, 7: -3.8 * step, 3: 0.2 * step})
+    offset.search(with_reach)
+    assert with_reach.lasts == [offset.FINE] * 3
+
+
+def test_search_without_reach_measures_code_zero_again_when_it_is_the_estimate():
+    # the guided offset at code 0 reads 1.0 mV, and the fine staircase at code 0 finds 0.9 mV
+    class Guided(ScriptedSession):
+        def offset(self, code, guess=0.0, first=offset.COARSE, wide=False, last=offset.FINE):
+            value = super().offset(code, guess, first, wide, last)
+            return value + (0.1e-3 if last == offset.GUIDED else 0.0)
+
+    session = Guided({0: 0.9e-3})
+    assert offset.search(session, reach=False)[3:] == (0, pytest.approx(0.9e-3))
+    assert [call[0] for call in session.calls] == [0, 0]
+    assert session.lasts == [offset.GUIDED, offset.FINE]
+
+
+def scripted_staircases(true_offset, monkeypatch):
+    """A Session without ngspice whose amplifier reads one above true_offset, recording each staircase."""
+    session = object.__new__(offset.Session)
+    session.last_levels, staircases = {}, []
+    monkeypatch.setattr(session, "trim", lambda code: None, raising=False)
+    monkeypatch.setattr(session, "tolerance", lambda charge: staircases.append([charge]), raising=False)
+
+    def decide(levels, keep=False):
+        staircases[-1].append(list(levels))
+        return [1.0 if level > true_offset else -1.0 for level in levels]
+
+    monkeypatch.setattr(session, "decide", decide, raising=False)
+    return session, staircases
+
+
+def test_guided_search_stops_after_the_guided_staircase(monkeypatch):
+    session, staircases = scripted_staircases(7.3e-3, monkeypatch)
+    found = session.offset(0, last=offset.GUIDED)
+    # a 5 mV coarse staircase, then seven 1 mV steps about its crossing, both at the aiming tolerance
+    assert [(charge, len(levels), round((levels[1] - levels[0]) * 1e3, 6)) for charge, levels in staircases] == \
+        [(offset.AIM_CHARGE, offset.WIDE_STEPS, 5.0), (offset.AIM_CHARGE, offset.GUIDED_STEPS, 1.0)]
+    assert abs(found - 7.3e-3) <= 0.5e-3
+    assert 0 not in session.last_levels
+    session, staircases = scripted_staircases(7.3e-3, monkeypatch)
+    found = session.offset(0)
+    assert [len(levels) for _, levels in staircases] == [offset.WIDE_STEPS, offset.WIDE_STEPS]
+    assert staircases[-1][0] == offset.FINE_CHARGE and abs(found - 7.3e-3) <= 0.2e-3
+    with pytest.raises(offset.OffsetError, match="fine or a guided"):
+        session.offset(0, last=offset.COARSE)
 
 
 def test_around_takes_the_levels_nearest_the_crossing():
@@ -422,3 +473,24 @@ def test_step_bench_prints_every_code_and_the_trim_figures(capsys):
     assert float(printed["trim_step_mv"]) == pytest.approx(3.0)
     assert float(printed["trim_least_fall_mv"]) == pytest.approx(-1.0)
     assert float(printed["trim_reach_mv"]) == pytest.approx(21.0)
+
+
+def test_a_staircase_that_is_not_monotonic_runs_again_half_a_step_higher(monkeypatch):
+    session, staircases = scripted_staircases(7.3e-3, monkeypatch)
+    answers = [[-1.0, -1.0, 1.0, -0.1, 1.0, 1.0], [-1.0, -1.0, -1.0, 1.0, 1.0, 1.0]]
+    monkeypatch.setattr(session, "decide", lambda levels, keep=False: answers.pop(0), raising=False)
+    levels = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    shifted, found = session.cross(levels)
+    assert shifted == [0.5, 1.5, 2.5, 3.5, 4.5, 5.5]
+    assert found == pytest.approx(3.0)
+    # a second staircase that is not monotonic either fails
+    answers[:] = [[-1.0, 1.0, -1.0, 1.0, 1.0, 1.0]] * 2
+    with pytest.raises(offset.NotMonotonic):
+        session.cross(levels)
+
+
+def test_corner_guess_moves_the_residual_by_the_corners_mean_move():
+    assert offset.corner_guess(1e-3, "fs") == pytest.approx(3.7e-3)
+    assert offset.corner_guess(1e-3, "sf") == pytest.approx(0.4e-3)
+    assert offset.corner_guess(-1e-3, "ff") == pytest.approx(0.8e-3)
+    assert offset.corner_guess(1e-3, "tt") == pytest.approx(1e-3)
