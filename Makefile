@@ -67,9 +67,11 @@ vectors:
 test: setup-test all
 	python3 -m pytest -q tests
 
-# everything CI runs
+# everything CI runs; on eight cores or more one core is left free, since eight runs at once slowed each by about a
+# fifth (the access bench at tt took 299 s of CPU in CI against 249 s alone) and CI pays that in CPU
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -ge 8 ]; then echo $$((n - 1)); else echo $$n; fi)
 check: test layout-rules
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # the main job: the macro bench at the typical corner
 macro: setup all
