@@ -200,7 +200,7 @@ Read access at every corner of the access bench, from CLK at 50 % to the last Q 
 Offset and trim
 ~~~~~~~~~~~~~~~
 
-Offset of the 20 fixed-seed mismatch samples, on the extracted sense amplifier. The offset before trim is measured at tt only, and the code found there is held at every corner. The solid lines are the ±12 mV limit and the dotted lines the ±6 mV stretch.
+Offset of the fixed-seed mismatch samples of the signoff run of commit 82690f3 (40 at tt, the draw of the trim_range_wide row, and the first 20 of them at the other corners), on the extracted sense amplifier fired through the control's SAE driver. The offset before trim is measured at tt only, and the code found there is held at every corner. The solid lines are the ±12 mV limit and the dotted lines the ±6 mV stretch.
 
 .. image:: offset_trim.png
    :width: 100%
@@ -210,7 +210,7 @@ Power by block
 
 Average power of each block at tt over the access bench's alternating write and read cycles at 100 MHz. The split comes from a rerun of the access bench's tt deck with a 0 V ammeter in the supply of each group of blocks inside cadet_macro (make datasheet-power), and the rest is the macro's power less the blocks. The columns' share holds the precharge, the write drivers and the sense amplifiers on VDDP, and the array's is the cells on VDD.
 
-The plot is from the run of commit 334a40a. For the run of commit cce1e4c the rerun with the ammeters did not finish (design notes, Power, seventh attempt), and that run's whole-macro figure is 113.8 uW.
+The plot is from the run of commit 334a40a. For the run of commit cce1e4c the rerun with the ammeters did not finish (design notes, Power, seventh attempt), and for the run of commit 82690f3 it was not made. The whole-macro figure of that run is 120.7 uW.
 
 .. image:: power_split.png
    :width: 100%
@@ -280,11 +280,11 @@ weight_m1_mv_c, weight_m2_mv_c, weight_m4_mv_c         rise of the offset when b
 
 The offset after trim is offset_mv_c less the weights of the magnitude bits that are set with TRIMc[3] low, or plus the weights of those set with TRIMc[3] high, so the model keeps the amplifier's own bit weights and the difference between its two signs. The model stops on a figure that is missing, garbled or out of range, such as a weight that is not positive. Without a parameter file it takes binary weights of a 3.25 mV step. The trim step that the model bench prints is the step from the model's own offsets at codes +3 and -3, a sixth of the sum of the weights of bits 0 and 1 on both signs. It differs from the trim_step row, which measures codes +3 and -3 on the transistors, by as much as the bits fail to add.
 
-Two of the model's figures are known to stand apart from the whole macro. The header deck carries the header and its own decap on VDDP but not the periphery's capacitance, so the model's rail rise is short by that load. The column deck's split at SAE reads 51 mV at tt and 27 mV at ss, against 119 mV and 108 mV in the access bench. Before the read wordline ended at SAE it read 167 mV at tt against 121 mV. Neither difference has been explained, and the model's read decision still has a margin over the offset after trim at every corner.
+Two of the model's figures are known to stand apart from the whole macro. The header deck carries the header and its own decap on VDDP but not the periphery's capacitance, so the model's rail rise is short by that load. The column deck's split at SAE reads 51 mV at tt and 31 mV at ss, against 119 mV and 108 mV in the access bench. Before the read wordline ended at SAE it read 167 mV at tt against 121 mV. Neither difference has been explained, and the model's read decision still has a margin over the offset after trim at every corner.
 
-In the same run a short transistor read of the whole macro (power-up, two writes, two reads that toggle every bit, with the drawn column extracted) is compared with the model's read of the same pattern. The model bench took about 95 s of CPU a corner.
+In the same run a short transistor read of the whole macro (power-up, two writes, two reads that toggle every bit, with the drawn column extracted) is compared with the model's read of the same pattern. The model bench took about 116 s of CPU a corner.
 
-.. list-table:: Model against the transistors, signoff run of commit cce1e4c
+.. list-table:: Model against the transistors, signoff run of commit 82690f3
    :header-rows: 1
 
    * - Corner
@@ -294,41 +294,41 @@ In the same run a short transistor read of the whole macro (power-up, two writes
      - Offset, nominal (mV)
      - Trim step (mV)
    * - tt
-     - 1.603
-     - 1.597
-     - 0.39
-     - -0.70
-     - 3.83
+     - 1.607
+     - 1.613
+     - 0.35
+     - 3.08
+     - 3.84
    * - ss
-     - 2.553
-     - 2.578
-     - 0.96
-     - -2.90
-     - 2.81
+     - 2.548
+     - 2.596
+     - 1.84
+     - 2.86
+     - 2.53
    * - ff
-     - 1.182
-     - 1.191
-     - 0.74
-     - 3.40
-     - 4.78
+     - 1.183
+     - 1.194
+     - 0.91
+     - 5.40
+     - 4.73
    * - sf
-     - 1.946
      - 1.953
-     - 0.34
-     - -2.43
-     - 2.95
+     - 2.002
+     - 2.44
+     - 1.85
+     - 3.04
    * - fs
-     - 2.119
-     - 2.133
+     - 2.112
+     - 2.126
      - 0.66
-     - 1.98
-     - 3.65
+     - 5.32
+     - 3.51
 
 Two longer runs use the model on the parameter files of that signoff run (make model-random and make model-trim).
 
 The random run drives the model and rtl/cadet_sequencer.sv with 10,000 accesses at random addresses and data (4,934 writes, 5,066 reads and 98 power-down cycles, seed 1) and checks every read against a reference memory. It read no word wrong at any of the five corners.
 
-The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (0.59 mV and 10.11 mV). Each column's code is the one of least residual over all 15 codes on the model's tt weights, with the offset command's tie rule, and it is held at every corner, where the nominal offset and the weights are the model's figures for that corner. The mismatch moves only the offset at code 0, so the trim leaves out the spread of the weights between samples. A column is not covered when its offset before trim at tt lies beyond the full code's offset in its own direction (the sign convention of the trim reach row), and the run reports the count and share of such columns.
+The production trim draws 1,024 columns from a normal spread with the mean and standard deviation of the offset command's 20 samples before trim at tt in that run (3.24 mV and 7.19 mV). Each column's code is the one of least residual over all 15 codes on the model's tt weights, with the offset command's tie rule, and it is held at every corner, where the nominal offset and the weights are the model's figures for that corner. The mismatch moves only the offset at code 0, so the trim leaves out the spread of the weights between samples. A column is not covered when its offset before trim at tt lies beyond the full code's offset in its own direction (the sign convention of the trim reach row), and the run reports the count and share of such columns.
 
 .. list-table:: Production trim of 1,024 model columns
    :header-rows: 1
@@ -339,26 +339,26 @@ The production trim draws 1,024 columns from a normal spread with the mean and s
      - Spread after trim, sigma (mV)
    * - tt
      - 100
-     - -2.57
-     - 1.12
+     - 2.00
+     - 1.09
    * - ss
      - 100
-     - -11.90
-     - 2.89
+     - -7.06
+     - 2.50
    * - ff
-     - 99.90
-     - 12.66
-     - 2.80
+     - 100
+     - 7.97
+     - 2.17
    * - sf
      - 100
-     - -10.46
-     - 2.56
+     - -6.29
+     - 1.75
    * - fs
      - 100
-     - 5.54
-     - 1.20
+     - 5.53
+     - 1.18
 
-The chosen codes have a mean of 0.13 and a standard deviation of 2.64 codes, and 13 of the 1,024 columns take a full code (±7). One column misses the ±12 mV row at ff, where the trim moves the offset about a quarter further than at tt (a step of 4.78 mV against 3.83 mV), so a column trimmed near full code at tt overshoots when hot and fast. The 20-sample offset row cannot show a yield of this order. It is an estimate from the model, not a transistor result.
+No column lies beyond the full code's reach at tt (0 of 1,024; the full code reaches 26.8 mV on the positive sign and 25.5 mV on the negative against a spread of 7.19 mV). The chosen codes have a mean of 0.81 and a standard deviation of 1.92 codes, and no column takes a full code (±7). Every column stays inside the ±12 mV row at every corner, the worst at ff (7.97 mV), where the trim moves the offset about a quarter further than at tt (a step of 4.73 mV against 3.84 mV). The 20-sample offset row cannot show a yield of this order. It is an estimate from the model, not a transistor result.
 
 Regenerating the datasheet
 --------------------------

@@ -6,7 +6,7 @@ Each note records a design failure met while building CADET, with its cause and 
 Design margins
 --------------
 
-Power is taken out of the design and never out of these margins. Each is the design's own target, held inside the row that it protects, and a change that costs one of them is undone and another lever found. In the clean CI run of commit cce1e4c two of them were below where they stood: the write wordline at ff came to 2.09 times the cell's flip time against 2.15 (still above its 2.0 target), and the worst offset after trim to 8.97 mV at ff against 8.75 mV, while the trim reach rose from 0.21 to 0.61 mV (Write wordline and offset after the power work).
+Power is taken out of the design and never out of these margins. Each is the design's own target, held inside the row that it protects, and a change that costs one of them is undone and another lever found. In the clean CI run of commit 82690f3 one of them was below where it stood: the write wordline at ff came to 2.09 times the cell's flip time against 2.15 (still above its 2.0 target; Write wordline and offset after the power work). After the trim rework the worst offset after trim was 5.66 mV at ff against 8.75 mV, the trim step 3.82 mV against 3.80 mV and the trim reach 10.97 mV beyond the largest sample against 0.21 mV.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ Smaller tail
    A 2.5 um tail took SAE to 13.85 fF a column, but the nominal offset at tt moved to -1.17 mV and the trim step fell to 3.70 mV. Its drawing reorders the devices, and on the new draw the trim reach fell 0.36 mV short of sample 17 at tt. A 2.0 um tail took 13.13 fF, with a nominal offset of -2.35 mV and a step of 3.73 mV. The tail stays 3 um in two fingers.
 
 Trim weights on the drawn nodes
-   On the macro's SAE drive bit 2 of the drawn trim moved the offset about as far as bit 1, so codes 3 and 4 swapped and the full code reached about 15 mV (Trim sweep and wide draw, under Offset bench). The middle nets of bits 0 and 1 each carried about 1.3 fF of wire to their integration node, in parallel with a Ca of about 2 fF, because the INT and INTB lines ran on Metal4 under every MID plate on Metal5 down to bit 2's unit, where they ended. Bit 2's middle net saw 0.5 fF. Moving the lines to Metal3 and then to the banks' outer edge did not cut that coupling below 0.9 fF, because most of it comes from each unit's own INT island and the line beside the plate (next note), so the drawing now makes it alike for every unit. The banks are four rows, each an INT and an INTB unit: bit 0 (Ca 1.14 by 1.15 um, Cb 2.4 um), bit 1 (Ca 1.28 um, Cb 1.7 um), and two rows of the bit 1 unit for bit 2, whose switches share EN2 and ENB2, so bit 2 is twice bit 1 whatever the wiring adds. The lines run past the bottom of the last unit, and the extracted middle nets carry 0.92 fF (bit 0), 1.01 fF (bit 1 and the first bit 2 unit) and 0.87 fF (the last unit) to their node. The model's bench reads bit weights of 4.00, 7.65 and 14.92 mV on the positive sign and 4.00, 7.30 and 14.22 mV on the negative at tt (nominal devices, extracted sense amplifier, macro's SAE drive).
+   On the macro's SAE drive bit 2 of the drawn trim moved the offset about as far as bit 1, so codes 3 and 4 swapped and the full code reached about 15 mV (Trim sweep and wide draw, under Offset bench). The middle nets of bits 0 and 1 each carried about 1.3 fF of wire to their integration node, in parallel with a Ca of about 2 fF, because the INT and INTB lines ran on Metal4 under every MID plate on Metal5 down to bit 2's unit, where they ended. Bit 2's middle net saw 0.5 fF. Moving the lines to Metal3 and then to the banks' outer edge did not cut that coupling below 0.9 fF, because most of it comes from each unit's own INT island and the line beside the plate (next note), so the drawing now makes it alike for every unit. The banks are four rows, each an INT and an INTB unit: bit 0 (Ca 1.14 by 1.15 um, Cb 2.4 um), bit 1 (Ca 1.28 um, Cb 1.7 um), and two rows of the bit 1 unit for bit 2, whose switches share EN2 and ENB2, so bit 2 is twice bit 1 whatever the wiring adds. The lines run past the bottom of the last unit, and the extracted middle nets carry 0.92 fF (bit 0), 1.01 fF (bit 1 and the first bit 2 unit) and 0.87 fF (the last unit) to their node. The model bench of the clean CI run of commit 82690f3 read bit weights of 4.00, 7.72 and 15.04 mV on the positive sign and 3.99, 7.31 and 14.24 mV on the negative at tt (nominal devices, extracted sense amplifier, macro's SAE drive).
 
 INT lines under the banks
    With the INT and INTB lines on Metal3 under the banks, INT carried 9.24 fF of wire to VSS against 7.50 fF with Metal4 lines at the banks' outer edge, and its middle nets 0.80 to 0.84 fF against 0.91 to 1.01 fF (extracted sense amplifier). The lower layer sits nearer the switches' Metal1 and Metal2 and the substrate, so the lines are on Metal4 at x = +/-3.44 um, clear of the MID plates, with the VSS via of each Cb plate moved in to x = -/+2.88 um to keep 0.21 um from them.
@@ -218,7 +218,7 @@ Search stuck between two staircases
    On the drawn sense amplifier, run ff sample 18 stopped with no crossing at code 6. The offset sat at the level where one staircase ended and the next began, the decision there read one way at the end of the first staircase and the other way at the start of the second, and each move jumped a whole staircase back. The next staircase now keeps the old edge inside it, a quarter of its width in.
 
 Memory between firings at ss
-   At ss the integration nodes did not reset fully within a 1 ns gap, so each decision depended on the one before and the code search oscillated. The staircase steps are 2.5 ns apart, the first two firings are not measured, and the integration node reset devices are 0.8 um.
+   At ss the integration nodes did not reset fully within a 1 ns gap, so each decision depended on the one before and the code search oscillated. The staircase steps are 2.5 ns apart, the first firings are not measured (two at first, one since Offset command at the CPU line), and the integration node reset devices are 0.8 um.
 
 Measures in a second transient
    A ``.meas param=`` measure fails in the second transient of one session, and ``v(out,outb)`` is not a vector there, so the command measures each output apart and subtracts in Python. ngspice's ``reset`` reads ``.temp`` again, so the temperature is set with ``option temp`` after it.
@@ -417,6 +417,9 @@ CPU of the offset command
         - 135 and 111
 
    The command was then over its CPU of before. Scaled by the last CI run's ratio of 27 s a run in CI to about 15 s a single run, the offset bench with the 20 added runs of trim_range_wide and the three sweeps (trim_step and its two faults) would have added about 1.3 CPU-hours to CI, past its 3 CPU-hours. What was cut is in Staircases of eight fine steps.
+
+Offset command at the CPU line
+   The CI run of commit dd51078 took 11,003 s of CPU against its 10,800 s, with the offset command at about 25 s a run over 120 runs. Three cuts of the simulator's own effort did not serve. A 0.2 ns largest time step in the offset deck, in place of the 50 ps that its print step sets, saved about 9 % of one run at tt and moved the residual by 0.09 mV. In the whole-macro benches XSPICE lowers trtol to 1; lifting it to 7 or 3 (option xtrtol) stopped the access and macro benches at tt with a time step too small, and a 1 ns largest step stopped the macro bench at 2.5 ns the same way. A 0.3 or 1 ns largest step in the cell-margin bench cut its time points by a third and saved no CPU, and moved the write margin by 30 ps. What was kept is in the offset command. Each staircase now starts one unmeasured firing ahead of its first measured one instead of two, which moved the offsets of 8 samples at tt by at most 0.09 mV. The runs at the corners other than tt find code 0 only to the guided 1 mV step, since the offset before trim and the trim range are judged at tt, and then measure the estimated code and its neighbour with fine staircases as before. The first staircase at a corner is centred on the residual moved by that corner's mean move over the 20 samples (ss +0.8, ff +1.8, sf -0.6 and fs +2.7 mV), since centred on the residual it needed 0.6 and 1.1 more staircases a run at ff and fs. On the offset rows' 120 runs (signoff sim, eight at once) the first two cuts took 2,786 s of CPU against 3,120 s, with every code held as before except one near tie at tt (sample 14, -1.90 mV at code 3 against 1.86 mV at code 2) and the offsets after trim within 0.33 mV of the earlier ones. In that trial and in one with the corner search alone, ss sample 13 stopped: a fine step landed at balance, its decision was still unresolved at the 1.35 ns sample at ss, the next firing read reversed, and the staircase was not monotonic (A late decision disturbs the next firing). Such a staircase now runs once more half a step higher, and a second miss still fails. The CI run of commit 3d43724 then took 10,805 s of CPU, the offset command 2,454 s against 2,953 s, while the whole-macro benches, whose decks had not changed, took about 370 s more than in the run before. An access deck at tt took 249 s of CPU alone against 299 s among eight simulations at once, so signoff now runs seven at once on a machine of eight cores, and the CI run of commit 82690f3 took 10,324 s of CPU in 1,520 s with the same figures (design review, R8).
 
 Control
 -------
@@ -634,6 +637,9 @@ Power, sixth attempt
 
 Power, seventh attempt
    The control of the fifth attempt, the decoder, output stage and read end of the sixth, and the column's 0.15 um precharge and SAE branch change, merged, with the decoder's enable PMOS at 0.6 um (Slow enable rise at ss, 105 C), took the access bench to 113.8 uW at tt in the clean CI run of commit cce1e4c, against 123.7 uW before the fourth attempt. The read swing at tt came to 254 mV and the split at sf to 93.1 mV. The rerun of that run's tt deck with an ammeter in each block's supply (make datasheet-power) had not finished after 50 minutes of CPU, against 4.2 minutes for the deck itself, so this run's split by block was not measured, and the datasheet's power plot still shows the run of commit 334a40a. Earlier reruns of the merged design with the ammeters crawled the same way through the first cycle after power-up, and one with a 50 ps largest step was too slow to finish as well. The split of each part before the merge is in the fourth to sixth attempts. The row stays open. The control's line needs SAE's load cut in the sense amplifier's mirrored drawing and a lighter clocking scheme (fifth attempt), and the sense amplifiers' line the amplifier's own rework.
+
+Power after the trim rework
+   With the sense amplifier's latch pull-downs doubled and its trim banks redrawn (Offset spread against the reach, Trim weights on the drawn nodes), the access bench took 120.66 uW at tt in the clean CI run of commit 82690f3, against 113.8 uW in that of commit cce1e4c. The amplifier's firing rose by about 18 fJ, about 7 uW at the access bench's 50 MHz of reads. The split by block was not rerun.
 
 Write wordline and offset after the power work
    In the clean CI run of commit cce1e4c the worst write wordline at ff was 2.09 times the cell's flip time (sample 15: a 1.204 ns wordline over a 0.577 ns flip), against 2.15 on sample 20 in the run of commit 334a40a, where sample 20 now reads 2.17. The worst moved to another sample as the wordline's edges changed with the smaller wordline drivers and the control's drivers, and the three-sample margin runs made during the work (2.13 to 2.23) did not reach sample 15. It stays above the 2.0 target and has not been won back. The worst offset after trim rose from 8.75 mV (ff, sample 14) to 8.97 mV (ff, sample 19) after SAE's Metal2 branch was removed from the column, which moved the amplifier's nominal offset at every corner (Sense amplifier, SAE load), while the trim reach at tt rose from 0.21 to 0.61 mV. Both are to be won back with the sense amplifier's mirrored drawing, which removes the SAE couplings that set the offset's corner shift.

@@ -22,41 +22,43 @@ VDD ---[cadet_header: 2 segments, VDDP discharge, decap]--- VDDP (periphery)
 
 ## Results
 
-The figures come from `.ci/run` in a clean clone of commit cce1e4c on 26 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1387 s on 8 cores and 9,539 s of CPU, about 2.65 CPU-hours, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step and trim-range rows run on the drawn sense amplifier, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. The model row compares the model with a transistor read of the macro, the sequencer rows come from Icarus, and the flow rows from the routed sequencer. Each figure is the worst over the corners and samples that its row names. Where the design keeps a margin inside a row, the status names the design's own target (design notes, Design margins).
+The figures come from `.ci/run` in a clean clone of commit 82690f3 on 27 December 2026 (`signoff run signoff/cadet.toml` and `signoff run signoff/cadet_column.toml`, 1520 s on 8 cores and 10,324 s of CPU, with an empty HOME). The macro runs with the drawn column extracted (capacitance only) in place of the schematic one, and the offset, trim-step, trim-code and trim-range rows run on the drawn sense amplifier, fired through the control's SAE driver, so those rows are marked extracted. The cell-margin bench runs on the schematic cell with its column's loads as capacitors. The model row compares the model with a transistor read of the macro, the sequencer rows come from Icarus, and the flow rows from the routed sequencer. Each figure is the worst over the corners and samples that its row names. Where the design keeps a margin inside a row, the status names the design's own target (design notes, Design margins).
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Bits read back, typical | at least 192 | 192 | tt | extracted column | met |
 | Bits read back, every corner | at least 192 | 192 | every corner | extracted column | met |
-| Read access | at most 3.0 ns | 2.62 ns | ss, 105 C (2.52 ns at -40 C) | extracted column | met, inside the 2.7 ns target |
+| Read access | at most 3.0 ns | 2.63 ns | ss, 105 C (2.54 ns at -40 C) | extracted column | met, inside the 2.7 ns target |
 | Bitline split at sense enable | at least 50 mV | 93.1 mV | sf | extracted column | met, above the 75 mV target |
-| Average power, 100 MHz | at most 100 uW | 113.8 uW | tt | extracted column | missed, open |
+| Average power, 100 MHz | at most 100 uW | 120.7 uW | tt | extracted column | missed, open |
 | Wake-up | at most 40 ns | 32.4 ns | ss, 105 C (32.3 ns at -40 C) | extracted column | met |
 | Wake-up, stretch | at most 20 ns | 32.4 ns | ss | extracted column | missed (stretch) |
-| Power-down current | at most 3 uA | 0.69 uA | ff | extracted column | met |
-| Offset after trim, 20 samples | within 12 mV | 8.97 mV | ff, sample 19 (-5.62 mV at ss) | extracted sense amplifier | met (8.75 mV in the run of 334a40a) |
-| Offset after trim, stretch | within 6 mV | 8.97 mV | ff, sample 19 | extracted sense amplifier | missed (stretch), met at tt |
-| Offset before trim, 20 samples | reported | -16.5 to 20.1 mV | tt | extracted sense amplifier | reported |
-| Trim reach beyond the offset | at least 0 mV | 0.61 mV | tt, sample 1 | extracted sense amplifier | met |
-| Column area | reported | 876.4 um2 | | layout | reported |
+| Power-down current | at most 3 uA | 0.70 uA | ff | extracted column | met |
+| Offset after trim, 20 samples | within 12 mV | 5.66 mV | ff, sample 15 (3.33 mV at ss) | extracted sense amplifier | met |
+| Offset after trim, stretch | within 6 mV | 5.66 mV | ff, sample 15 | extracted sense amplifier | met (stretch) |
+| Offset before trim, 20 samples | reported | -13.8 to 13.0 mV | tt | extracted sense amplifier | reported |
+| Trim reach beyond the offset | at least 0 mV | 10.97 mV | tt, sample 11 | extracted sense amplifier | met |
+| Column area | reported | 868.7 um2 | | layout | reported |
 | Access data (own row) | at least 80 bits | 80 | every corner | extracted column | met |
 | Write in the power-down request cycle (own row) | at least 16 bits | 16 | ss, sf | extracted column | met |
 | Quiet write cycles (own row) | 0 | 0 | every corner | extracted column | met |
-| Read swing (own row) | at most 400 mV | 254 mV | tt | extracted column | met |
-| Trim step (own row) | 2.5 to 4 mV | 3.84 mV | tt | extracted sense amplifier | met |
+| Read swing (own row) | at most 400 mV | 248 mV | tt | extracted column | met |
+| Trim step (own row) | 2.5 to 4 mV | 3.82 mV | tt | extracted sense amplifier | met |
+| Least fall from one trim code to the next (own row) | at least 1.25 mV | 3.21 mV | tt, codes -7 to +7 | extracted sense amplifier | met |
+| Trim reach beyond the offset, 40 samples (own row) | at least 0 mV | 10.97 mV | tt, sample 11 | extracted sense amplifier | met |
 | Cell write margin (own row) | at least 0 ns | 0.62 ns | ff, sample 6 | schematic | met |
 | Write wordline over flip time (own row) | at least 1.5 | 2.09 | ff, sample 15 | schematic | met, above the 2.0 target (2.15 in the run of 334a40a) |
 | The same at ff, 1.08 V (own row) | at least 1.5 | 2.45 | ff, 1.08 V, sample 13 | schematic | met, above the 2.0 target (2.49 in the run of 334a40a) |
 | Cell read disturb (own row) | at least 0 mV | 391 mV | fs, sample 7 | schematic | met |
-| Column read delay (column configuration) | at most 400 ps | 272 ps | fs | extracted column | met |
-| Model read access against the transistors | at most 15 % | 0.96 % | ss | model, extracted column | met |
+| Column read delay (column configuration) | at most 400 ps | 274 ps | fs | extracted column | met |
+| Model read access against the transistors | at most 15 % | 2.44 % | sf | model, extracted column | met |
 | Sequencer testbench failures | 0 | 0 | | RTL in Icarus | met |
 | Sequencer outputs unknown after reset | 0 | 0 | | RTL in Icarus | met |
 | Sequencer setup slack, 100 MHz, 5 % derate | at least 0 ns | 1.93 ns | slow Liberty | routed layout | met |
 | Sequencer hold slack, 5 % derate | at least 0 ns | 0.074 ns | fast Liberty | routed layout | met |
 | Sequencer detailed-route violations | 0 | 0 | | routed layout | met |
 
-The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign and trim-weight faults are caught by the trim-step row, and the planted sequencer fault (ISO released at the wake edge) by the sequencer testbench. Only the average power row stays open, in [signoff/pending](signoff/pending). CI is inside its lines of 30 minutes on 8 cores and 3 CPU-hours, with the split by bench in the design review under R8. In the same run the trim step per code at tt, from code 0 to the full code, is 2.61 to 3.00 mV over the 20 samples on the drawn sense amplifier. The model's long runs (10,000 random accesses at each corner and a production trim of 1,024 columns) are in the datasheet.
+The drawn column passes the kit's DRC and LVS in its own configuration, and its planted fault (a missing via) is caught by LVS. The planted trim-sign and trim-weight faults are caught by the trim-step row (-3.78 and 4.57 mV against 2.5 to 4 mV), and the planted sequencer fault (ISO released at the wake edge) by the sequencer testbench. Only the average power row stays open, in [signoff/pending](signoff/pending). CI took 1520 s against its 30 minutes on 8 cores and 10,324 s of CPU against its 3 CPU-hours (10,800 s), with the split by bench in the design review under R8. In the same run the trim at tt on nominal devices falls by at least 3.21 mV from each code to the next and reaches 25.2 mV at the full code, and the 40 samples before trim have a standard deviation of 6.85 mV. The model's long runs (10,000 random accesses at each corner and a production trim of 1,024 columns) are in the datasheet.
 
 ## Tools
 
@@ -72,7 +74,7 @@ All tests, the measurement tests and then `signoff run` on every configuration:
 
     make check
 
-`make blocks BLOCK=column CORNER=ss` runs one block bench (column, control, sense_amp) while designing. `make layout` draws the column into build/layout, `make layout-rules` measures LU.b and the wide-metal spacing on it, and `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives. `make sequencer` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through the OpenROAD flow. After a `signoff run`, `make model-random` runs 10,000 random accesses on the model at each corner's figures, `make model-trim` trims 1024 model columns, and `make datasheet-benches datasheet-power datasheet-wake datasheet` make the datasheet's measurements, tables and plots. CI runs `.ci/run`, which checks the tools, builds everything from source and calls `make check`.
+`make blocks BLOCK=column CORNER=ss` runs one block bench (column, control, sense_amp) while designing. `make layout` draws the column into build/layout, `make layout-rules` measures LU.b and the wide-metal spacing on it, and `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives. `make sequencer` runs the sequencer's testbench and reset test, and `make flow` takes the sequencer through the OpenROAD flow. After a `signoff run`, `make model-random` runs 10,000 random accesses on the model at each corner's figures, `make model-trim` trims 1024 model columns, and `make datasheet-benches datasheet-power datasheet-wake datasheet` make the datasheet's measurements, tables and plots. CI runs `.ci/run`, which checks the tools, builds everything from source and calls `make check`. `make check` runs signoff with one core fewer than the machine has where it has eight or more (SIGNOFF_JOBS), since eight simulations at once slowed each by about a fifth.
 
 ## Layout of the sources
 
